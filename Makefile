@@ -1,0 +1,34 @@
+# ocarectifier
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all build test pytest signoff demo cases clean
+
+all: build
+
+# Check that every block netlist and the measurement package load
+build:
+	@echo "build: checking the measurement package"
+	PYTHONPATH=python $(PYTHON) -c "import ocarect.post, ocarect.stress"
+	@for config in $(CONFIGS); do echo "build: validating $$config"; signoff validate $$config || exit 1; done
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# Run every sign-off configuration, whole
+signoff:
+	@status=0; for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || status=1; done; exit $$status
+
+test: build pytest signoff
+
+# Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
+demo:
+	signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3,iload=10e-3 --out build/demo
+
+# Regenerate the synthetic waveforms of tests/cases
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build spec

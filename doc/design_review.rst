@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete
+cases through it by hand and reported only faults that they could show. A second reading of the revised plan
+found R9 and no serious fault. The table keeps each finding, the fix that the plan now carries, and the bench
+or test that covers it. A cover marked *not built yet* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 40 uA VEA sits below the sawtooth base, pwm is low when ca rises, and gating that only cleared at the fall
+       of ca left the PFET on for the whole window plus 4.3 ns in reverse (114 mA reverse peak).
+     - serious
+     - ga is set at the rise of ca only while pwm is high, and cleared by the fall of pwm or ca, never less than
+       1.5 ns after the start of the window. A half-cycle that starts with VEA below the base is skipped.
+     - ``ctrl_gating`` bench on the transistor netlist of ``ocarect_ctrl`` (skip when pwm is low at the rise of ca,
+       pulse width when pwm falls 0.3 ns after it, clear by the fall of cb). ``reg`` prints ``ended_by_window``, the
+       half-cycles ended by the fall of ca or cb. The SystemVerilog logic bench with the 0.1 ns case is *not built yet*.
+   * - R2
+     - The shortest conduction (about 1.8 ns, starting d_on after t1) carries 50 to 250 pC, and 40 uA needs 1.5 pC a
+       half-cycle, so the averaged relation asks for a negative width and a 40 uA phase margin had no meaning.
+     - serious
+     - Two regimes: skipping below 2 to 7 mA, width control above. The 40 uA benches start with VEA at the base.
+     - ``reg`` at 40 uA prints ``conducting_pct`` and ``packets`` on transistors. The model's 40 uA point
+       (``model_loop``) is *not built yet*.
+   * - R3
+     - A constant-gm ramp current spreads the sawtooth slope 27:1 over corners, so a clamp fixed in volts either
+       starves the 10 mA load at ff_hot or runs past t2 into reverse current at ss_cold.
+     - serious
+     - The pseudo charge pump trims the ramp current at every reset so that the ramp spans the window, and the
+       clamp limits the fraction to 0.48. The bias comes from VREF across an rppd resistor.
+     - ``sawtooth_trim`` prints the ramp's top error and the trim's settling at each corner. ``step`` at 3.0 V at
+       every corner. The run with VEA held at the clamp is *not built yet*.
+   * - R4
+     - A 5 MHz OTA puts its closed-loop pole near the crossover that the step needs (26 to 45 degrees), and a lower
+       gain leaves a 46 mV error that decays in 24 us.
+     - serious
+     - Kp of about 20, integral zero near 30 kHz, crossover 100 to 300 kHz, OTA GBW of at least 30 MHz and 60 dB.
+     - ``erramp_ac`` prints ``pm_deg``, ``gbw_mhz`` and ``gain_db``. ``step`` prints ``settle_us`` at every corner.
+       ``model_loop`` is *not built yet*.
+   * - R5
+     - An open-loop point with 1 uF on VOUT settles with 38 to 59 us, so a 10 us point reports its initial
+       condition, and settling every point breaks the CI time.
+     - serious
+     - The sweep uses 10 nF on VOUT and 3 us a point. A full-circuit run stays within 15 s of CPU for each
+       microsecond of carrier.
+     - Every whole-circuit bench prints ``cpu_s``, and doc/design_notes.md records it. The sweep bench is
+       *not built yet*.
+   * - R6
+     - The 10 mA charge comes in a 3.2 ns pulse near 136 mA, so the switches lose about 4 mW, not 2.5 mW, and input
+       power taken at the source would count the tank's 3 mW.
+     - moderate
+     - Budget restated from the pulse shape (78 % typical, 75 % ff_hot). Input power is taken at the rfa and rfb
+       pins, plus VDD.
+     - ``tests/test_measure.py::test_efficiency_counts_pins_not_tank`` (a tank branch that must not count).
+       ``reg`` ``eff_pct`` at 3.3 V and 10 mA at every corner.
+   * - R7
+     - The constant-gm bias moved every comparator current 0.26 to 5.6 times over corners.
+     - moderate
+     - Bias from VREF across rppd through a feedback amplifier.
+     - ``bias_ac``, ``bias_start``, and ``reg`` ``pctrl_uw`` at every corner.
+   * - R8
+     - The off PFET's gate sits at vmax while its terminal is clamped slightly below VSS, about 3.5 V at 3.4 V peak,
+       against 3.6 V.
+     - watch
+     - No change.
+     - ``stress`` at 3.4 V and both loads, every corner, over every terminal pair of every device.
+   * - R9
+     - At 40 uA the loop only adds charge, so a run seeded at 2.500 V reads 2.4997 V after 8 us even when an OTA
+       offset has moved the true level to 2.475 V and no packet ever comes.
+     - moderate
+     - The 40 uA runs start VOUT about 10 mV below the expected level. A run whose window holds no packet fails.
+       ``reg`` also prints the VOUT at which the integrator stops drifting.
+     - The post-processing of ``reg`` fails on a window with no packet
+       (``tests/test_measure.py::test_no_packet_fails``). The planted 8 mV offset fault is *not built yet*.

@@ -1,0 +1,62 @@
+"""Waveform files written by the benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, garbled or too short to measure."""
+
+
+def read_table(path, needed=()):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: array}.
+
+    Names are lower case, as ngspice writes them. Every column in needed must be there.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("#")]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveformError(f"{path}: rows do not match the {len(names)} named columns")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    check(table, needed, str(path))
+    return table
+
+
+def check(table, needed, where="waveform"):
+    """Fail on a missing column, a non-finite value or a time axis that does not rise."""
+    if "time" not in table:
+        raise WaveformError(f"{where}: no time column")
+    absent = [name for name in needed if name not in table]
+    if absent:
+        raise WaveformError(f"{where}: missing {', '.join(absent)}")
+    for name, values in table.items():
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{where}: {name} holds a value that is not a number")
+    if len(table["time"]) < 3 or np.any(np.diff(table["time"]) <= 0):
+        raise WaveformError(f"{where}: the time axis does not rise")
+
+
+def window(table, start, stop):
+    """The rows with start <= time <= stop."""
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    if keep.sum() < 3:
+        raise WaveformError(f"the window {start:g} to {stop:g} s holds fewer than three points")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def average(time, values):
+    """Time average by the trapezoid rule, for unevenly spaced points."""
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise WaveformError("an average over no time")
+    return np.trapezoid(values, time) / span
