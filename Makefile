@@ -24,7 +24,7 @@ test: build pytest signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
 demo:
-	signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3,iload=10e-3 --out build/demo
+	signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3 --at iload=10e-3 --samples 0 --out build/demo
 
 # Regenerate the synthetic waveforms of tests/cases
 cases:

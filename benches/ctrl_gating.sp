@@ -29,6 +29,9 @@ cga ga 0 20f
 cgb gb 0 20f
 csr saw_rst 0 20f
 
+* start the latches cleared, as the reset holds them
+.nodeset v(xdut.off_a)={vdd} v(xdut.on_a)=0 v(xdut.off_b)={vdd} v(xdut.on_b)=0
+
 .tran 0.1n 200n
 .meas tran rst_gate_max_v max v(ga) from=5n to=50n
 .meas tran rst_saw_min_v min v(saw_rst) from=5n to=50n

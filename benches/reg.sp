@@ -1,48 +1,23 @@
 ocarectifier closed-loop regulation
-.include ../spice/ocarect.spice
+.include rectifier.inc
 .param amp=3.3 iload=10m
 .param carrier=13.56meg
 
-* carrier behind 1 ohm in each leg, floating
+* The loop only adds charge at light load, so that run starts 10 mV below the expected level and must deliver packets.
+.param vout0={iload > 1m ? 2.5 : 2.49} vea0={iload > 1m ? 0.13 : 0.1}
+
 vsrc sa sb sin(0 {amp} {carrier})
-rsa sa ta 1
-rsb sb tb 1
-rfloat sb 0 100meg
-
-* receiver tank, lumped outside the pins
-ltank ta tl 0.7u
-rtank tl tb 1.99
-ctank ta tb 197p
-
-* pin ammeters
-vpina ta rfa 0
-vpinb tb rfb 0
-
-* bench supplies and reset
-vdd vddsrc 0 {vdd}
-rvdd vddsrc vdd 1
-cvdd vdd 0 1n
-vref vrefsrc 0 0.8
-rref vrefsrc vref 1k
-vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
-rrst rstsrc rst_n 1k
-
-* output and load
-cout vout 0 1u
-vload vout load 0
 iload load 0 {iload}
 
-xdut rfa rfb vout vdd vref rst_n 0 ocarect
-
-.ic v(vout)=2.5
 .save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb)
-.tran 1n 8u 4u
++ v(xdut.xea.vfb) v(xdut.xea.nint)
+.tran 1n 2.5u 1.25u
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata reg.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb)
+wrdata reg.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint)
 rusage totiter traniter trantime
 .endc
 .end

@@ -1,41 +1,16 @@
 ocarectifier load step from 40 uA to 10 mA
-.include ../spice/ocarect.spice
+.include rectifier.inc
 .param amp=3.3
 .param carrier=13.56meg
-* carrier behind 1 ohm in each leg, floating
+
+* The 40 uA interval starts 10 mV low, so the loop must deliver packets before the step.
+.param vout0=2.49 vea0=0.1
+
 vsrc sa sb sin(0 {amp} {carrier})
-rsa sa ta 1
-rsb sb tb 1
-rfloat sb 0 100meg
+iload load 0 pwl(0 40u 1u 40u 1.1u 10m)
 
-* receiver tank, lumped outside the pins
-ltank ta tl 0.7u
-rtank tl tb 1.99
-ctank ta tb 197p
-
-* pin ammeters
-vpina ta rfa 0
-vpinb tb rfb 0
-
-* bench supplies and reset
-vdd vddsrc 0 {vdd}
-rvdd vddsrc vdd 1
-cvdd vdd 0 1n
-vref vrefsrc 0 0.8
-rref vrefsrc vref 1k
-vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
-rrst rstsrc rst_n 1k
-
-* output and load
-cout vout 0 1u
-vload vout load 0
-iload load 0 pwl(0 40u 3u 40u 3.1u 10m)
-
-xdut rfa rfb vout vdd vref rst_n 0 ocarect
-
-.ic v(vout)=2.49
 .save v(vout) i(vload)
-.tran 1n 14u 2u
+.tran 1n 7u 0
 .control
 run
 set wr_singlescale

@@ -5,26 +5,31 @@
 xrst rst rst_n vdd vss sg13g2_inv_1
 xsr saw_rst ca cb rst_n vdd vss sg13g2_o21ai_1
 
-* Delay the start of either window by about 2 ns and allow no clear before it, so that a pwm that falls
-* just after the rise of ca still gives the level shifter a whole pulse. Windows never overlap, so one chain serves both sides.
+* Time about 2 ns from the start of either window, and allow no clear before it, so that a pwm that falls
+* just after the rise of ca still gives the level shifter a whole pulse. Windows never overlap, so one delay
+* serves both sides. An RC on rppd (+/-10 %, 170 ppm/K) replaces a chain of delay cells, whose twenty staggered
+* edges cost the whole-circuit run more timesteps than any other block.
 xwin win saw_rst vdd vss sg13g2_inv_1
-xd1 d1 win vdd vss sg13g2_dlygate4sd3_1
-xd2 d2 d1 vdd vss sg13g2_dlygate4sd3_1
-xd3 d3 d2 vdd vss sg13g2_dlygate4sd3_1
-xd4 d4 d3 vdd vss sg13g2_dlygate4sd3_1
-xd5 old d4 vdd vss sg13g2_dlygate4sd3_1
+xrdel win late vss rppd w=0.5u l=42u $ 22 kohm, 84 squares
+xcdel late vss cap_cmim w=8.2u l=8.2u $ 100 fF, RC 2.2 ns, so at least 1.5 ns with the inverters at the fast corner
+xsq old_n late vdd vss sg13g2_inv_1
+xold old old_n vdd vss sg13g2_inv_1
 
-* side A: set at the rise of ca while pwm is high and gb is off
-xda da qb pwm vdd vss sg13g2_nor2b_1
-xfa qa ca da resa_n vdd vss sg13g2_dfrbpq_1
-xka ka_n pwm ca vdd vss sg13g2_nand2_1
-xra resa_n old ka_n rst vdd vss sg13g2_a21oi_1
-xba ga qa vdd vss sg13g2_buf_2
+* Side A sets only in the first 2 ns of its window, while pwm is high and B is off. Because the ramp only
+* rises inside a window, pwm never rises there, so this is the value of pwm at the rise of ca.
+xsa set_a_n ca pwm old_n off_b vdd vss sg13g2_nand4_1
+xka keep_a_n pwm ca vdd vss sg13g2_nand2_1
+xca clear_a_n old keep_a_n rst vdd vss sg13g2_a21oi_1
+xla on_a set_a_n off_a vdd vss sg13g2_nand2_1
+xlb off_a clear_a_n on_a vdd vss sg13g2_nand2_1
+* Take the gate from the clear side of the latch, so that clear wins when both are asserted.
+xga ga off_a vdd vss sg13g2_inv_2
 
 * side B, the mirror image
-xdb db qa pwm vdd vss sg13g2_nor2b_1
-xfb qb cb db resb_n vdd vss sg13g2_dfrbpq_1
-xkb kb_n pwm cb vdd vss sg13g2_nand2_1
-xrb resb_n old kb_n rst vdd vss sg13g2_a21oi_1
-xbb gb qb vdd vss sg13g2_buf_2
+xsb set_b_n cb pwm old_n off_a vdd vss sg13g2_nand4_1
+xkb keep_b_n pwm cb vdd vss sg13g2_nand2_1
+xcb clear_b_n old keep_b_n rst vdd vss sg13g2_a21oi_1
+xlc on_b set_b_n off_b vdd vss sg13g2_nand2_1
+xld off_b clear_b_n on_b vdd vss sg13g2_nand2_1
+xgb gb off_b vdd vss sg13g2_inv_2
 .ends ocarect_ctrl

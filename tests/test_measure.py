@@ -40,6 +40,7 @@ def test_regulation_level_ripple_drift(tmp_path, monkeypatch, capsys):
     assert values["vout_v"] == pytest.approx(2.5015, abs=2e-4)
     assert values["drift_mv"] == pytest.approx(3.0, abs=0.3)
     assert values["ripple_mv"] == pytest.approx(2.0, abs=0.3)
+    assert values["vout_settle_v"] == pytest.approx(2.4915, abs=2e-4)
 
 
 def test_gating_counts(tmp_path, monkeypatch, capsys):
@@ -70,10 +71,18 @@ def test_step_undershoot_and_settling(tmp_path, monkeypatch, capsys):
     assert values["settle_us"] == pytest.approx(0.49 + np.log(80 / 25), abs=0.02)
 
 
-def test_settling_never_reached_reads_long():
+def test_settling_still_moving_fails():
     time = np.linspace(0, 10e-6, 1001)
-    vout = np.where(time < 2e-6, 2.5, 2.5 - 0.1 * np.sin(2 * np.pi * time / 1e-6) ** 2)
-    assert measure.settling_time(time, vout, 2e-6, 25e-3) > 7e-6
+    vout = np.where(time < 2e-6, 2.5, 2.5 - 0.3 * np.exp(-(time - 2e-6) / 4e-6))
+    with pytest.raises(WaveformError, match="not settled"):
+        measure.settling_time(time, vout, 2e-6, 25e-3)
+
+
+def test_settling_ringing_reads_long():
+    time = np.linspace(0, 10e-6, 2001)
+    ring = 0.05 * np.sin(2 * np.pi * time / 0.5e-6) * (time < 7.5e-6)
+    vout = np.where(time < 2e-6, 2.5, 2.5 + ring)
+    assert measure.settling_time(time, vout, 2e-6, 25e-3) == pytest.approx(5.5e-6, abs=0.1e-6)
 
 
 def test_undershoot_sign():

@@ -36,19 +36,24 @@ def undershoot(time, vout, step_time, before=1e-6):
 def settling_time(time, vout, step_time, band, tail=1e-6):
     """Time from the step until vout stays within band of its final value (the mean of the last tail).
 
-    A run that ends outside the band gives the time to the end of the run, so it reads as unsettled.
+    A run whose last tail still moves by more than a quarter of the band against the tail before it has not
+    settled, so it has no final value and fails.
     """
     last = time >= time[-1] - tail
-    if time[-1] - step_time <= tail or last.sum() < 3:
+    before = (time >= time[-1] - 2 * tail) & ~last
+    if time[-1] - step_time <= 2 * tail or last.sum() < 3 or before.sum() < 3:
         raise WaveformError("the run ends too soon after the step to find a final value")
     final = average(time[last], vout[last])
+    if abs(final - average(time[before], vout[before])) > band / 4:
+        raise WaveformError(f"vout still moves by {1e3 * abs(final - average(time[before], vout[before])):.1f} mV "
+                            "in the last tail of the run, so it has not settled")
     after = time >= step_time
     outside = np.abs(vout[after] - final) > band
     if not outside.any():
         return 0.0
     index = np.flatnonzero(outside)[-1]
     times = time[after]
-    return (times[min(index + 1, len(times) - 1)] - step_time)
+    return times[min(index + 1, len(times) - 1)] - step_time
 
 
 def ripple_and_drift(time, vout):

@@ -10,13 +10,17 @@ import numpy as np
 from . import measure, stress
 from .waveform import WaveformError, average, read_table, window
 
-# Integrator of the error amplifier: Rth C2 / divider ratio, for the level at which it stops drifting
-INTEGRATOR_GAIN = float(os.environ.get("OCARECT_INTEGRATOR_GAIN", "0"))
+# Error amplifier integrator, typical values: Thevenin resistance of the divider (17 x 8 / 25 units of 10 kohm),
+# C2 of 57 um x 57 um cap_cmim and the divider ratio. Its corner spread only scales the drift correction.
+DIVIDER_RTH = 54.4e3
+INTEGRATOR_C2 = 4.87e-12
+DIVIDER_RATIO = 8 / 25
+INTEGRATOR_GAIN = DIVIDER_RTH * INTEGRATOR_C2 / DIVIDER_RATIO
 LOGIC = 0.5  # share of VDD at which logic edges are taken
 
 
 def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
+    found = re.findall(r"(?:Total|Transient) analysis time(?: \(seconds\))? = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
     if not found:
         raise WaveformError(f"{log}: no analysis time, so the run did not finish")
     return float(found[-1])
@@ -24,7 +28,8 @@ def cpu_seconds(log):
 
 def regulation(folder):
     table = read_table(folder / "reg.dat", ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
-                                            "i(vload)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)"])
+                                            "i(vload)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
+                                            "v(xdut.xea.vfb)", "v(xdut.xea.nint)"])
     time, vout = table["time"], table["v(vout)"]
     level = LOGIC * float(np.median(table["v(vdd)"]))
     pins = [(table["v(rfa)"], table["i(vpina)"]), (table["v(rfb)"], table["i(vpinb)"])]
@@ -33,7 +38,7 @@ def regulation(folder):
     windows, conducting, by_window = measure.gating(time, [table["v(xdut.ca)"], table["v(xdut.cb)"]], [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
     if conducting == 0:
         raise WaveformError(f"no packet in the measuring window ({windows} half-cycles), so the loop was never seen to act")
-    figures = {
+    return {
         "vout_v": average(time, vout),
         "eff_pct": measure.efficiency(time, pins, table["v(vdd)"], control, vout, table["i(vload)"]),
         "pctrl_uw": 1e6 * measure.supply_power(time, table["v(vdd)"], control),
@@ -42,10 +47,8 @@ def regulation(folder):
         "conducting_pct": 100.0 * conducting / windows,
         "ended_by_window": by_window,
         "packets": conducting,
+        "vout_settle_v": measure.equilibrium(time, vout, table["v(xdut.xea.vfb)"] - table["v(xdut.xea.nint)"], INTEGRATOR_GAIN),
     }
-    if "v(vcap)" in table and INTEGRATOR_GAIN > 0:
-        figures["vout_settle_v"] = measure.equilibrium(time, vout, table["v(vcap)"], INTEGRATOR_GAIN)
-    return figures
 
 
 def step(folder):

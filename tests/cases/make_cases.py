@@ -40,6 +40,8 @@ def regulation():
 
     The source also feeds the tank's 3 mW, which the pins never see: counted, it would give 75.0 %.
     A conducts in all 6 of its windows; B in 3 of its 6, each time past the end of its window.
+    The integrator capacitor (vfb - nint) rises at 12.077 mV/us, which with Rth C2 / ratio = 0.828 us puts the
+    level at which it stops drifting 10 mV below the mean vout: 2.4915 V.
     """
     time = np.linspace(0, 6 / CARRIER, 1801)
     wave = np.sin(2 * np.pi * CARRIER * time)
@@ -51,6 +53,7 @@ def regulation():
         "i(vpina)": current * wave, "i(vpinb)": -current * wave,
         "v(src)": 3.3 * wave, "i(vsrc)": current * wave + 2 * 3e-3 / 3.3 * wave,
         "v(vdd)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -0.3e-3), "i(vload)": np.full_like(time, 10e-3),
+        "v(xdut.xea.vfb)": np.full_like(time, 0.8), "v(xdut.xea.nint)": 0.5 - 12.077e3 * time,
         "v(xdut.ca)": ca, "v(xdut.cb)": cb, "v(xdut.ga)": gate(time, 0.5e-9, 5e-9), "v(xdut.gb)": gate(time, 0.5 / CARRIER + 0.5e-9, 16e-9, every=2)})
 
 

@@ -1,0 +1,41 @@
+* Bench surroundings of the rectifier: tank, pins, supplies, output and start-up state
+.include ../spice/ocarect.spice
+
+* ngspice's own relative tolerance for the whole circuit: 1e-4 cost three times the timesteps here, and the
+* figures of both are compared in the design notes
+.option reltol=1e-3
+
+* carrier behind 1 ohm in each leg; the source itself is the bench's
+rsa sa ta 1
+rsb sb tb 1
+rfloat sb 0 100meg
+
+* receiver tank, lumped outside the pins
+ltank ta tl 0.7u
+rtank tl tb 1.99
+ctank ta tb 197p
+
+* pin ammeters
+vpina ta rfa 0
+vpinb tb rfb 0
+
+* bench supplies and reset
+vdd vddsrc 0 {vdd}
+rvdd vddsrc vdd 1
+cvdd vdd 0 1n
+vref vrefsrc 0 0.8
+rref vrefsrc vref 1k
+vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
+rrst rstsrc rst_n 1k
+
+* output, the load source is the bench's
+cout vout 0 1u
+vload vout load 0
+
+xdut rfa rfb vout vdd vref rst_n 0 ocarect
+
+* Start near regulation. The slow states are the output, the integrator, the ramp trim and the vmax rail;
+* vea0 is the expected vea, at the ramp base when the load is light.
+.param vout0=2.5 vea0=0.13
+.ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0} v(xdut.xea.vfb)=0.8
+.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9 v(xdut.xps.sel)=2.08

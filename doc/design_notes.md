@@ -1,0 +1,196 @@
+# Design notes
+
+These notes keep the design failures met while the first circuit was built, each with its cause and fix, and the
+CPU time of every bench. Figures name the run that made them. All figures here come from the schematic netlists
+(no layout is drawn yet), simulated with `signoff sim signoff/ocarectifier.toml BENCH --corner CORNER`.
+
+## Control logic
+
+The gating is a set-reset latch for each side, built from kit cells. Side A sets only within the first 2 ns of
+its window (from the rise of ca to the output `old` of a chain of five `sg13g2_dlygate4sd3_1` cells), while pwm
+is high and side B is off. It clears once `old` is high and either pwm or ca has fallen, or at once while rst_n
+is low. Because the ramp only rises inside a window, pwm can only fall there, so setting in the first 2 ns is the
+same as sampling pwm at the rise of ca.
+
+| Figure (`ctrl_gating`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| shortest pulse, pwm falling 0.3 ns after ca (ns) | 1.85 | 2.35 | 1.71 |
+| fall of cb to the fall of gb (ns) | 0.26 | 0.39 | 0.19 |
+| rise of ca to the fall of saw_rst (ns) | 0.17 | 0.25 | 0.14 |
+| gb during a half-cycle with pwm low (mV) | 0.5 | 0.4 | 0.7 |
+| CPU time (s) | 16.4 | 19.8 | 16.6 |
+
+- **First cut too slow to simulate.** Two `sg13g2_dfrbp_1` flip-flops, a five-cell delay chain for each side and
+  output buffers came to 196 transistors. The kit's PSP model costs about 13 us of CPU for each device
+  evaluation here (a chain of 100 inverters took 1.3 ms an iteration), so the logic alone would have used most of
+  the whole-circuit budget of 15 s a microsecond. Fix: one delay chain from the window start serves both sides,
+  since windows never overlap, and a NAND latch replaces each flip-flop. The logic is now 108 transistors.
+- **Operating point lost at ss_cold.** With the latches, ngspice's operating point failed at -40 C (gmin and
+  source stepping, then the transient fallback, "trouble with node rst_n"). Loosening vntol from 1 uV to 10 uV
+  in the global options let it converge, and the bench also starts the latches cleared with `.nodeset`.
+
+## Power stage
+
+- **Selector gate coupled to the terminal.** The selector gate first came from a replica diode with 3.7 uA and
+  no capacitor. The selectors' gate capacitance pulled it up 0.3 V, so vmax lagged rfa by 0.77 V after turn-off
+  and the A PFET kept 27 mA flowing after its gate rose. Fix: 37 pF from sel to vout.
+- **vmax below vout at ff_hot.** With sel at vout less a diode drop, vmax floored 0.27 V below vout, and the off
+  B PFET ran 0.3 to 0.49 mA in reverse from vout while rfb was low. Fix: a fixed rhigh divider puts sel at 5/6 of
+  vout (0.42 V below it), so the dead band is Vt less 0.42 V at every corner.
+- **No two-way path from vout to vmax.** A vout-to-vmax switch gated by the terminals would dump
+  C_vmax (peak - vout) into vout every half-cycle, 1.6 to 2.4 mA, which breaks regulation at 40 uA. Only a one-way
+  start-up diode joins them (analysis, not simulated).
+- **vmax lags by more than the plan's 0.2 V.** After each turn-off the terminal jumps about 0.25 V in 1 ns while
+  the driver draws about 18 pC from vmax, so vmax lags the terminal by 0.41 to 0.46 V for about 1 ns (`driver`,
+  all corners). The PFET's remaining forward tail is 0.3 mA at tt. In a skipped half-cycle at ff_hot the off
+  PFET passes a 0.27 mA peak (0.33 mA at 3.4 V) as its terminal passes 2.9 V, about 19 uA averaged, close to the
+  40 uA load. An active selector is the fix if `reg` at 40 uA and ff_hot shows it.
+
+## Bias
+
+VREF is forced across an rppd string by a five-transistor amplifier whose tail comes from a supply resistor, so
+the loop cannot rest at zero current. The string taps give vbase at 1/8 and vtop at 5/8 of VREF.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `bias_ac` phase margin (deg) | 79.7 | 80.2 | 80.2 |
+| `bias_start` start-up from a 1 us VDD ramp (us) | 1.46 | 2.37 | 0.97 |
+| ib0 (uA) | 10.24 | 9.46 | 11.12 |
+| own current (uA) | 15.1 | 12.9 | 18.4 |
+
+- **Input pair in triode at ss_cold.** The wide input pair left its tail at 0.43 V while pg had to fall to
+  0.46 V, so the loop gain was 1.8 dB. Fix: a narrow, long pair (1 um by 4 um) and wider mirror units, now 41 to
+  51 dB of loop gain.
+- **vbase is a passive tap.** The 1/8 tap of the 12.5 uA string is about 7 kohm, and the 30 fC that each sawtooth
+  reset dumps at 27 MHz lifts it by 4.6 to 5.7 mV, against about 5 mV in the plan. A shunt buffer tried there had
+  4 to 13 degrees of margin into the 3.75 pF reservoir and was removed. The trim puts the ramp's end at vtop
+  whatever the base, so the offset only shifts the commanded fraction.
+
+## Sawtooth
+
+The ramp current comes from a degenerated pair that compares vctl with vtop, steered into a 35 fF cap_cmim while
+rst is low. A reset switch in series with a delayed copy of rst holds saw at its end value for 1.6 to 5 ns after
+rst rises, while a clocked latch compares it with vtop. An RC one-shot then lets a small charge pump move vctl
+(2.4 pF) one step up or down.
+
+| Figure (`sawtooth_trim`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ramp end less vtop, 13.8 ns window (mV) | +0.6 | +2.8 | -3.1 |
+| half-cycles to settle from vctl = 0.50 V, 13.8 ns | 7 | 5 | 24 |
+| ramp end less vtop, 17.4 ns window (mV) | +1.6 | +3.2 | -1.7 |
+| half-cycles to settle, 17.4 ns | 12 | 0 | 32 |
+| settled vctl, 13.8 ns / 17.4 ns (V) | 0.454 / 0.416 | 0.536 / 0.492 | 0.374 / 0.337 |
+| VDD current (uA) | 14.3 | 9.6 | 23.2 |
+| CPU time (s) | 43 | 35 | 33 |
+
+- **Latch undecided at reset.** The reset closed 0.45 ns after rst rose and took the latch's input away. Fix:
+  saw is held 1.6 to 5 ns by the series reset switch and the delayed rst.
+- **Kickback offset.** The latch's clock edge pushed saw down 20 mV and vtop only 6 mV, so the ramp ended 20 mV
+  high. Fix: smaller input devices and 24 fF on vtop to match the saw node, now within 3 mV.
+- **Trim dither of 40 mV.** The pump step was too large. A smaller pump current into 2.4 pF gives about 12 mV.
+- **A long reset drove vctl to a rail.** The pump now runs only in an RC one-shot after each rise of rst, so a
+  reset held for 1 us moves vctl one step.
+- **Settled vctl spread from 0.16 to 0.53 V.** Comparing vctl with vtop in a degenerated pair narrows it to 0.34
+  to 0.62 V over all windows and corners.
+- **Settling at the ends of the window range.** From vctl = 0.50 V the trim takes 32 to 36 half-cycles at ff_hot
+  with 17.4 and 20 ns windows and at ss_cold with 10 ns, against the plan's 30. A bang-bang trim moves vctl 4 to
+  6 mV a half-cycle, so it cannot cross the whole range faster.
+- **Start-up hazard.** At power-up vctl is 0 V and the ramp current is near zero, so saw never crosses vea and the
+  PFET stays on until the window closes. Acquiring from 0 V takes about 100 half-cycles, far longer than the
+  4 half-cycles of hold-off that the finished logic will have. The whole-circuit benches start from the settled
+  vctl and do not show this. The hold-off must cover the trim's acquisition, or vctl must be preset; this is
+  open in `signoff/pending`.
+
+## Error amplifier
+
+An rhigh divider of 25 equal units gives vfb = 8/25 of VOUT at 10 uA (54 kohm Thevenin). The type-II network is
+R2 = 1.09 Mohm (Kp = 20) and C2 = 4.9 pF (integral zero near 30 kHz). The OTA is two-stage with an NMOS input,
+an 84 fF Miller capacitor, and an NMOS follower to vea through the clamp device. The clamp level comes from ib
+through an rppd resistor, which in the chip is VREF times an rppd ratio.
+
+| Figure (`erramp_ac`, vea at 0.20 V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin of the OTA in its network (deg) | 71.2 | 63.9 | 78.8 |
+| OTA unity-gain frequency (MHz) | 56.2 | 67.9 | 42.6 |
+| OTA DC gain (dB) | 63.3 | 62.8 | 60.2 |
+| clamp level (V) | 0.288 | 0.285 | 0.292 |
+
+A 30-sample mismatch run at tt gave a VOUT spread of 9.2 mV sigma (27.5 mV at 3 sigma) from the offset and the
+divider together.
+
+- **Gain of 45 to 52 dB.** lv NMOS here has gm/gds of about 30 at 0.2 V, so a current sink at vea limited the
+  second stage. Fix: the high-impedance node moved to n2 with an NMOS follower to vea, and every NMOS mirror got
+  0.1 V of rppd degeneration, now 60 to 63 dB.
+- **Margin of -79 degrees at vea = 0.10 V, ss_cold.** The degenerated follower sink had no Vds at that level. Fix:
+  the sink has its own undegenerated reference.
+- **Margin of 54 to 68 degrees.** The distributed capacitance of a 2.2 Mohm R2 put a pole at the crossover. Fix:
+  the divider runs at 10 uA, so R2 is 1.09 Mohm, now 64 to 79 degrees.
+- **GBW of 23 MHz at ff_hot.** A large output device and PMOS mirror loaded the first stage. Smaller devices and
+  an 84 fF Miller capacitor give 43 to 68 MHz.
+- **Clamp at 0.31 to 0.335 V.** The clamp device and its replica ran at different current densities. Matched now,
+  0.285 to 0.292 V.
+- **Gain short of 60 dB away from vea = 0.2 V.** At vea = 0.10 V on ff_hot the gain is 53.6 dB, and near the
+  clamp (0.25 V) 52.6 to 58.2 dB with the GBW down to 22 MHz on ff_hot, because the clamp device starts to
+  saturate. GBW/(1 + Kp) is then 3.5 times a 300 kHz crossover instead of 4.
+- **The bench cannot break the loop with an inductor,** because the break point is inside the cell. `erramp_ac`
+  takes the return ratio vfb / (vref - vfb) from the closed loop, exact for a differential-input OTA, and holds
+  the operating point with a bench servo on vout filtered below 1 uHz. `bias_ac` does the same.
+
+## Clock recovery comparator
+
+Each terminal is sensed by a common-gate hv PMOS whose gate sits about 0.7 V below vout, set by a diode on vout
+and held by 1 pF. A mirrored hv PMOS limiter referenced to the terminal caps the input current near 60 uA, so the
+input drain stays at the sense level instead of rising to the terminal. A current comparator with follower
+clamps on `sense` and three inverters follows. The trip is left at or just below vout with no hysteresis,
+because any band would come out of the 20 mV overdrive at t2, and while the PFET conducts the terminal stays
+I Rp above vout.
+
+| Figure (`clkrec_delay`, 3.0 V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rise, 0.15 V/ns through vout +/- 20 mV (ns) | 0.77 | 1.37 | 0.57 |
+| fall, same ramp (ns) | 0.96 | 1.40 | 0.83 |
+| rise and fall on the 3.0 V sine (ns) | 0.58 / 0.67 | 0.82 / 0.91 | 0.45 / 0.58 |
+| VDD current (uA) | 16.6 | 11.7 | 37.9 |
+| power from the terminal and vout (uW) | 76 | 68 | 83 |
+| DC trip less vout (mV) | -2.7 | +0.1 | -4.9 |
+| CPU time (s) | 24.7 | 25.6 | 23.2 |
+
+- **Sink under the input device.** The input drain rose to the terminal every half-cycle and was discharged by a
+  few uA at t2, so the fall took 3 to 7 ns. Fix: the current limit moved to the top, as a PMOS mirror referenced
+  to the terminal.
+- **Input bulk on the terminal.** Its gate-to-bulk capacitance coupled the 3.8 V swing into vg (+250 mV). Fix:
+  bulk on vout, safe because the limiter holds the source within 0.1 V of vout, and 1 pF from vg to vout.
+- **Input device on a max(inp, inn) well.** The well floated to 3.0 V at the rising crossing, and the reverse body
+  bias gave 2 to 10 ns rise delays. Only the limiter uses the selected well now.
+- **Limiter bulk on the terminal.** limgate rode with the terminal, the limiter stayed off, and the rise took
+  10 ns. Fix: limiter bulk on the well.
+- **Short lv mirrors.** With unequal fingers at L = 0.5 um in weak inversion, DIBL gave 2.5 times current errors
+  and a 40 mV trip spread. Fix: 1 um fingers and L = 2 um mirrors, with the threshold sink on the same ib finger.
+- **Voltage-mode gain stages railed** before each crossing and took 1.5 to 3 ns to recover. Fix: the current
+  comparator with follower clamps.
+- **Terminal power over budget.** Each comparator draws 108 uW from the terminal and vout at 3.3 V and tt, against
+  a 0.2 mW share for both comparators and the divider. A 40 uA limit brought it to 73 to 90 uW but made the shallow
+  rise 1.8 ns at ss_cold, so the 60 uA limit stays for now.
+- **Trip at 0 mV at ss_cold.** Mismatch, not yet simulated at block level, can move it above vout and end a
+  conduction early with a false fall.
+
+## PWM comparator
+
+A PMOS pair with a 15 uA tail compares vea with saw, and a single mirrored pull-down against a fixed pull-up makes
+the decision node, followed by a low-threshold buffer.
+
+| Figure (`pwmcmp_delay`, vea 0.25 V, 20 mV/ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| saw crossing vea to pwm falling (ns) | 1.16 | 1.20 | 1.27 |
+| saw reset to pwm rising (ns) | 1.27 | 1.36 | 1.57 |
+| VDD current (uA) | 54.7 | 50.3 | 59.9 |
+| input capacitance on vea (fF) | 21.4 | 21.3 | 19.1 |
+| CPU time (s) | 11.7 | 10.8 | 8.3 |
+
+- **Follower-clamp stage reused from clkrec.** Its dead zone at 1.08 V and -40 C gave corner-dependent offsets,
+  tripping 1.5 ns early at ff and late at ss. Fix: the plain decision node.
+- **Short loads.** With 0.2 um loads the offset spread from -8 to +10 mV and the fall from 1.29 to 1.79 ns. Fix:
+  0.4 um loads, now 1.16 to 1.27 ns.
+- **Slow rise near the base.** With vea within about 50 mV of the ramp's base, the small overdrive and the
+  negative offset make pwm rise slowly or not at all (5.3 ns at vea = 0.12 V, ss_cold; none at ff_hot). In the skip
+  regime this can cost a packet that the loop asked for.
