@@ -3,14 +3,14 @@ ocarectifier line regulation, amplitude ramped from 3.0 to 3.4 V at 10 mA
 .param iload=10m
 .param carrier=13.56meg
 
-* amplitude held at 3.0 V, then ramped to 3.4 V from 1.5 to 2.5 us
-vamp amp 0 pwl(0 3.0 1.5u 3.0 2.5u 3.4)
+* amplitude held at 3.0 V, then ramped to 3.4 V from 1.2 to 2.0 us
+vamp amp 0 pwl(0 3.0 1.2u 3.0 2.0u 3.4)
 ramp amp 0 1meg
 bsrc sa sb v=v(amp)*sin(2*pi*carrier*time)
 iload load 0 {iload}
 
 .save v(vout) v(amp)
-.tran 1n 4u 0.4u
+.tran 1n 3.2u 0.1u
 .control
 run
 set wr_singlescale

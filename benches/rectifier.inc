@@ -1,10 +1,6 @@
 * Bench surroundings of the rectifier: tank, pins, supplies, output and start-up state
 .include ../spice/ocarect.spice
 
-* ngspice's own relative tolerance for the whole circuit: 1e-4 cost three times the timesteps here, and the
-* figures of both are compared in the design notes
-.option reltol=1e-3
-
 * carrier behind 1 ohm in each leg; the source itself is the bench's
 rsa sa ta 1
 rsb sb tb 1

@@ -11,7 +11,7 @@ iload load 0 {iload}
 
 .save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb)
 + v(xdut.xea.vfb) v(xdut.xea.nint)
-.tran 1n 2.5u 1.25u
+.tran 1n 2u 1u
 .control
 run
 set wr_singlescale

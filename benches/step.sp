@@ -10,7 +10,7 @@ vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 1u 40u 1.1u 10m)
 
 .save v(vout) i(vload)
-.tran 1n 7u 0
+.tran 1n 5.5u 0
 .control
 run
 set wr_singlescale

@@ -7,8 +7,8 @@ ocarectifier device stress over the last two carrier periods
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-* Every node is saved from 1.35 us to the end, two carrier periods.
-.tran 1n 1.5u 1.35u
+* Every node is saved from 1.05 us to the end, two carrier periods.
+.tran 1n 1.2u 1.05u
 .control
 run
 listing e

@@ -194,3 +194,34 @@ the decision node, followed by a low-threshold buffer.
 - **Slow rise near the base.** With vea within about 50 mV of the ramp's base, the small overdrive and the
   negative offset make pwm rise slowly or not at all (5.3 ns at vea = 0.12 V, ss_cold; none at ff_hot). In the skip
   regime this can cost a packet that the loop asked for.
+
+## Whole circuit
+
+The first whole-circuit run regulates. At tt, 3.3 V amplitude and 10 mA, with ngspice's tolerances at
+reltol 1e-4 and vntol 10 uV, the window from 2 to 4 us gave VOUT 2.5052 V, efficiency 65.4 %, control power
+271 uW, 0.42 mV of ripple, every half-cycle conducting and none ended by the window (a hand run of the `reg` deck,
+836 s of CPU for 4 us). The efficiency is short of the specification's 70 %.
+
+- **CPU time.** The kit's PSP model costs about 13 us of CPU for each device evaluation here, and the circuit has
+  about 245 MOS. Each edge of a half-cycle (the crossing at t1, the gate pulse, the end of the window and the
+  sawtooth's compare and pump) takes about 100 timesteps at reltol 1e-4, about 1000 a carrier period, so the run
+  costs about 200 s of CPU a microsecond, against the plan's 15 s. Replacing the logic's delay chain with an RC
+  cut it by a quarter.
+- **Timestep too small.** At every tolerance tried, ngspice stops with "timestep too small, trouble with node
+  sa" somewhere between a hundred nanoseconds and a few microseconds into most runs, at a place that moves with
+  any change to the deck. sa is only the first node of the deck (moving the source made the message name ta), so
+  the message does not point at the culprit. The last accepted points before a stop show logic and RC-delay
+  edges switching, and std-cell stack nodes kicked 0.2 to 0.3 V below ground. None of these removed it: reltol
+  from 1e-4 to 5e-3, vntol up to 0.3 mV, abstol 10 pA, gmin 1e-10, rshunt from 1 Gohm down to 10 Mohm, KLU,
+  trapezoidal integration, first-order Gear, smaller maximum steps, stray capacitance and 100 kohm bleeds on the
+  floating source, a Norton source, and the old delay-cell chain in the logic. Runs that stop give no figure, and
+  their rows stay open in `signoff/pending`.
+- **Tolerances kept.** The whole-circuit benches run at the global reltol 1e-4 and vntol 10 uV. At reltol 5e-3
+  the same deck was six times faster, but against the reltol 1e-4 run above it read VOUT 4.5 mV lower and the
+  efficiency 6.4 points lower (59.0 %), with 93 % of half-cycles conducting, so the loose setting was not kept.
+  With reltol 5e-3 and trtol 1 the efficiency came back to 65.6 %, at the same CPU cost as reltol 1e-4.
+- **Run lengths.** To keep CI within its time limit at about 200 s of CPU a microsecond, `reg` runs 2 us and
+  measures its last microsecond, `step` puts the step at 1 us and runs to 5.5 us, `line` holds 3.0 V to 1.2 us,
+  ramps to 3.4 V by 2.0 us and runs to 3.2 us, and `stress` runs 1.2 us and keeps the last two carrier periods.
+  These are shorter than the plan's 8, 14, 16 and 8 us. A settling time still needs its own last two
+  microseconds to agree within a quarter of the 25 mV band, or the run fails as unsettled.
