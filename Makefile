@@ -3,11 +3,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff demo cases clean
+.PHONY: all setup build test pytest signoff demo cases clean
 
 all: build
 
-# Check that every block netlist and the measurement package load
+# Install the Python packages that the measurements import
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# Check that the measurement package loads and the configurations read
 build:
 	@echo "build: checking the measurement package"
 	PYTHONPATH=python $(PYTHON) -c "import ocarect.post, ocarect.stress"
@@ -23,7 +27,7 @@ signoff:
 test: build pytest signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
-demo:
+demo: setup
 	signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3 --at iload=10e-3 --samples 0 --out build/demo
 
 # Regenerate the synthetic waveforms of tests/cases

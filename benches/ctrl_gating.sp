@@ -35,9 +35,15 @@ csr saw_rst 0 20f
 .tran 0.1n 200n
 .meas tran rst_gate_max_v max v(ga) from=5n to=50n
 .meas tran rst_saw_min_v min v(saw_rst) from=5n to=50n
-.meas tran ga_on_ns trig v(ga) val='vdd/2' rise=1 targ v(ga) val='vdd/2' fall=1
+.meas tran ga_on trig v(ga) val='vdd/2' rise=1 targ v(ga) val='vdd/2' fall=1
 .meas tran skip_max_v max v(gb) from=95n to=118n
-.meas tran min_pulse_ns trig v(ga) val='vdd/2' rise=2 targ v(ga) val='vdd/2' fall=2
-.meas tran ca_end_ns trig v(cb) val='vdd/2' fall=2 targ v(gb) val='vdd/2' fall=1
-.meas tran saw_rst_ns trig v(ca) val='vdd/2' rise=2 targ v(saw_rst) val='vdd/2' fall=1
+.meas tran min_pulse trig v(ga) val='vdd/2' rise=2 targ v(ga) val='vdd/2' fall=2
+.meas tran ca_end trig v(cb) val='vdd/2' fall=2 targ v(gb) val='vdd/2' fall=1
+.meas tran saw_rst trig v(ca) val='vdd/2' rise=2 targ v(saw_rst) val='vdd/2' fall=1
+
+* report the times in ns
+.meas tran ga_on_ns param='ga_on*1e9'
+.meas tran min_pulse_ns param='min_pulse*1e9'
+.meas tran ca_end_ns param='ca_end*1e9'
+.meas tran saw_rst_ns param='saw_rst*1e9'
 .end

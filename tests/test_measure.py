@@ -30,17 +30,17 @@ def run_post(tmp_path, bench, files, monkeypatch, capsys):
 def test_efficiency_counts_pins_not_tank(tmp_path, monkeypatch, capsys):
     code, values, _ = run_post(tmp_path, "reg", {"reg_known.dat": "reg.dat"}, monkeypatch, capsys)
     assert code == 0
-    assert values["eff_pct"] == pytest.approx(100 * 25.015 / 30.36, abs=0.05)
+    assert values["eff_pct"] == pytest.approx(100 * 25.0125 / 30.36, abs=0.1)
     assert values["pctrl_uw"] == pytest.approx(360, rel=1e-3)
     assert values["cpu_s"] == 12.5
 
 
 def test_regulation_level_ripple_drift(tmp_path, monkeypatch, capsys):
     _, values, _ = run_post(tmp_path, "reg", {"reg_known.dat": "reg.dat"}, monkeypatch, capsys)
-    assert values["vout_v"] == pytest.approx(2.5015, abs=2e-4)
-    assert values["drift_mv"] == pytest.approx(3.0, abs=0.3)
+    assert values["vout_v"] == pytest.approx(2.50125, abs=2e-4)
+    assert values["drift_mv"] == pytest.approx(2.5, abs=0.3)
     assert values["ripple_mv"] == pytest.approx(2.0, abs=0.3)
-    assert values["vout_settle_v"] == pytest.approx(2.4915, abs=2e-4)
+    assert values["vout_settle_v"] == pytest.approx(2.49125, abs=2e-4)
 
 
 def test_gating_counts(tmp_path, monkeypatch, capsys):

@@ -23,8 +23,11 @@ def supply_power(time, volts, amps):
     return average(time, volts * amps)
 
 
-def undershoot(time, vout, step_time, before=1e-6):
-    """How far vout falls after the step below its mean over the microsecond before it."""
+def undershoot(time, vout, step_time, before=0.2e-6):
+    """How far vout falls after the step below its mean over the last three carrier periods before it.
+
+    The window is short because a light-load interval that starts below its level is still rising earlier on.
+    """
     ahead = (time >= step_time - before) & (time < step_time)
     after = time >= step_time
     if ahead.sum() < 3 or after.sum() < 3:

@@ -30,14 +30,21 @@ def regulation(folder):
     table = read_table(folder / "reg.dat", ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
                                             "i(vload)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
                                             "v(xdut.xea.vfb)", "v(xdut.xea.nint)"])
-    time, vout = table["time"], table["v(vout)"]
     level = LOGIC * float(np.median(table["v(vdd)"]))
+    windows, conducting, by_window = measure.gating(table["time"], [table["v(xdut.ca)"], table["v(xdut.cb)"]],
+                                                    [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
+    if conducting == 0:
+        raise WaveformError(f"no packet in the measuring window ({windows} half-cycles), so the loop was never seen to act")
+
+    # Average over whole carrier periods, from the first to the last rise of ca, so that reactive pin power cancels.
+    starts = measure.edges(table["time"], table["v(xdut.ca)"], level)
+    if len(starts) < 3:
+        raise WaveformError(f"{len(starts)} rises of ca in the window, too few to take whole carrier periods")
+    table = window(table, starts[0], starts[-1])
+    time, vout = table["time"], table["v(vout)"]
     pins = [(table["v(rfa)"], table["i(vpina)"]), (table["v(rfb)"], table["i(vpinb)"])]
     control = -table["i(vdd)"]
     ripple, drift = measure.ripple_and_drift(time, vout)
-    windows, conducting, by_window = measure.gating(time, [table["v(xdut.ca)"], table["v(xdut.cb)"]], [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
-    if conducting == 0:
-        raise WaveformError(f"no packet in the measuring window ({windows} half-cycles), so the loop was never seen to act")
     return {
         "vout_v": average(time, vout),
         "eff_pct": measure.efficiency(time, pins, table["v(vdd)"], control, vout, table["i(vload)"]),

@@ -36,12 +36,14 @@ def gate(time, start, width, period=1 / CARRIER, vdd=1.2, every=1):
 
 
 def regulation():
-    """10 mA at a mean 2.5015 V (25.015 mW) from 30 mW at the pins and 0.36 mW of control: 82.39 %.
+    """10 mA at 2.50125 V (25.0125 mW) from 30 mW at the pins and 0.36 mW of control: 82.39 %, over the five
+    whole carrier periods between the first and the last rise of ca.
 
     The source also feeds the tank's 3 mW, which the pins never see: counted, it would give 75.0 %.
     A conducts in all 6 of its windows; B in 3 of its 6, each time past the end of its window.
     The integrator capacitor (vfb - nint) rises at 12.077 mV/us, which with Rth C2 / ratio = 0.828 us puts the
-    level at which it stops drifting 10 mV below the mean vout: 2.4915 V.
+    level at which it stops drifting 10 mV below the mean vout: 2.49125 V. The 3 mV ramp on vout shows as
+    2.5 mV of drift over the five periods.
     """
     time = np.linspace(0, 6 / CARRIER, 1801)
     wave = np.sin(2 * np.pi * CARRIER * time)

@@ -39,7 +39,32 @@ the loop skips half-cycles.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the schematic netlists (no layout is drawn yet), in the run of `signoff run
+signoff/ocarectifier.toml` that `.ci/run` made in a clean clone on 2026-12-20 (65 minutes on 8 cores). The
+efficiency and undershoot windows were then narrowed to whole carrier periods and to the last three periods
+before the step; the figures marked * are those of the same waveforms measured again by the current code.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5046 V | tt | met |
+| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5046 to 2.5068 V | all | met |
+| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5005 to 2.5083 V | 8 of 12 points | open, 4 points without a figure |
+| Output under mismatch | 2.425 to 2.575 V | 2.4974 to 2.5191 V | samples that finished | open, some samples without a figure |
+| Step undershoot, 40 uA to 10 mA | at most 120 mV | 0.5 to 3.6 mV * | 3 of 6 points | open, 3 points without a figure |
+| Step settling within 25 mV | at most 10 us | 0 us | 3 of 6 points | open, 3 points without a figure |
+| Efficiency at 3.3 V and 10 mA | at least 70 % | 64.2 % tt, 64.1 % ss_cold, 55.0 % ff_hot * | all | missed |
+| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 3.9 to 7.3 mV | all | met |
+| Control power, tt | at most 500 uW | 270 to 277 uW | 3 of 4 points | open, 1 point without a figure |
+| Device stress at 3.4 V | at most 3.6 V | 3.35 to 3.51 V | 4 of 6 points | open, 2 points without a figure |
+| Error amplifier phase margin | at least 45 deg | 63.9 to 78.8 deg | all | met |
+| Bias phase margin | at least 45 deg | 79.7 to 80.2 deg | all | met |
+| Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 to 2.37 us | all | met |
+| Loop phase margin, model; model against transistors | | | | not built yet |
+| Logic bench, reset, route and slack | | | | not built yet |
+
+A point without a figure is a whole-circuit run that ngspice stopped with "timestep too small", or a 40 uA run
+whose window held no packet, which fails by design. Every open row is listed in `signoff/pending` with its reason,
+and doc/design_notes.md gives the block figures and the design failures met on the way.
 
 ## Using it
 

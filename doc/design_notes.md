@@ -225,3 +225,24 @@ reltol 1e-4 and vntol 10 uV, the window from 2 to 4 us gave VOUT 2.5052 V, effic
   ramps to 3.4 V by 2.0 us and runs to 3.2 us, and `stress` runs 1.2 us and keeps the last two carrier periods.
   These are shorter than the plan's 8, 14, 16 and 8 us. A settling time still needs its own last two
   microseconds to agree within a quarter of the 25 mV band, or the run fails as unsettled.
+- **Efficiency falls with amplitude.** In the CI run's `reg` at tt the efficiency reads 83.7 % at 3.0 V,
+  64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
+  stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
+  voltage, not VOUT's. The charge of each packet is then paid at VOUT/V_source. A conduction that ends at t2
+  instead of starting at t1 (trailing-edge modulation), or a much shorter d_on, would take the packet where the
+  source is nearest VOUT. This is the first candidate for the efficiency row.
+
+## CPU time of the whole-circuit benches
+
+From the `.ci/run` of 2026-12-20 in a clean clone (ngspice's analysis time, one thread each, eight runs at a
+time on 8 cores):
+
+| Bench | Carrier time | CPU time a run | Runs | Stopped with timestep too small |
+|---|---|---|---|---|
+| reg | 2 us | 283 to 521 s | 63 | 16 |
+| step | 5.5 us | 1109 to 1213 s | 6 | 3 |
+| line | 3.2 us | 741 to 781 s | 3 | 0 |
+| stress | 1.2 us | 189 to 228 s | 6 | 2 |
+
+That is 140 to 260 s of CPU a microsecond of carrier, against the plan's 15 s, and the whole CI run took 3927 s
+of wall time.
