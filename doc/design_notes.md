@@ -7,24 +7,26 @@ CPU time of every bench. Figures name the run that made them. All figures here c
 ## Control logic
 
 The gating is a set-reset latch for each side, built from kit cells. Side A sets only within the first 2 ns of
-its window (from the rise of ca to the output `old` of a chain of five `sg13g2_dlygate4sd3_1` cells), while pwm
-is high and side B is off. It clears once `old` is high and either pwm or ca has fallen, or at once while rst_n
-is low. Because the ramp only rises inside a window, pwm can only fall there, so setting in the first 2 ns is the
-same as sampling pwm at the rise of ca.
+its window (from the rise of ca to `old`, the window start delayed by an rppd and cap_cmim RC and two inverters),
+while pwm is high and side B is off. It clears once `old` is high and either pwm or ca has fallen, or at once
+while rst_n is low. Because the ramp only rises inside a window, pwm can only fall there, so setting in the first
+2 ns is the same as sampling pwm at the rise of ca.
 
 | Figure (`ctrl_gating`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| shortest pulse, pwm falling 0.3 ns after ca (ns) | 1.85 | 2.35 | 1.71 |
+| shortest pulse, pwm falling 0.3 ns after ca (ns) | 2.32 | 3.41 | 1.79 |
 | fall of cb to the fall of gb (ns) | 0.26 | 0.39 | 0.19 |
 | rise of ca to the fall of saw_rst (ns) | 0.17 | 0.25 | 0.14 |
-| gb during a half-cycle with pwm low (mV) | 0.5 | 0.4 | 0.7 |
-| CPU time (s) | 16.4 | 19.8 | 16.6 |
+| gb during a half-cycle with pwm low (mV) | 0.4 | 0.3 | 0.6 |
+| CPU time (s) | 6.2 | 5.7 | 5.8 |
 
 - **First cut too slow to simulate.** Two `sg13g2_dfrbp_1` flip-flops, a five-cell delay chain for each side and
   output buffers came to 196 transistors. The kit's PSP model costs about 13 us of CPU for each device
   evaluation here (a chain of 100 inverters took 1.3 ms an iteration), so the logic alone would have used most of
-  the whole-circuit budget of 15 s a microsecond. Fix: one delay chain from the window start serves both sides,
-  since windows never overlap, and a NAND latch replaces each flip-flop. The logic is now 108 transistors.
+  the whole-circuit budget of 15 s a microsecond. Fix: one delay from the window start serves both sides, since
+  windows never overlap, and a NAND latch replaces each flip-flop. The delay then became an RC, because the
+  twenty staggered edges of five delay cells cost the whole-circuit run more timesteps than any other block. The
+  logic is now 68 transistors, one rppd and one cap_cmim.
 - **Operating point lost at ss_cold.** With the latches, ngspice's operating point failed at -40 C (gmin and
   source stepping, then the transient fallback, "trouble with node rst_n"). Loosening vntol from 1 uV to 10 uV
   in the global options let it converge, and the bench also starts the latches cleared with `.nodeset`.
