@@ -5,14 +5,19 @@ import numpy as np
 from .waveform import WaveformError, average
 
 
-def efficiency(time, pins, vdd, idd, vout, iload):
-    """Output power over the power taken in at the tank pins plus the control supply, in percent.
+def power_balance(time, pins, vdd, idd, vout, iout):
+    """(power in, power out) in W: in at the tank pins and from the control supply, out of the vout pin.
 
-    pins is a list of (voltage, current into the pin) pairs. The tank's own loss never enters,
-    because only the currents at the pins are given.
+    pins is a list of (voltage, current into the pin) pairs and idd is positive into the circuit. iout is the
+    current out of the vout pin, so what charges the output capacitor counts as output. The tank's own loss
+    never enters, because only the currents at the pins are given.
     """
     power_in = sum(average(time, volts * amps) for volts, amps in pins) + average(time, vdd * idd)
-    power_out = average(time, vout * iload)
+    return power_in, average(time, vout * iout)
+
+
+def efficiency(power_in, power_out):
+    """Output power over input power, in percent."""
     if power_in <= 0:
         raise WaveformError(f"input power is {power_in:g} W, so no efficiency can be taken")
     return 100.0 * power_out / power_in
@@ -23,40 +28,27 @@ def supply_power(time, volts, amps):
     return average(time, volts * amps)
 
 
-def undershoot(time, vout, step_time, before=0.2e-6):
-    """How far vout falls after the step below its mean over the last three carrier periods before it.
-
-    The window is short because a light-load interval that starts below its level is still rising earlier on.
-    """
-    ahead = (time >= step_time - before) & (time < step_time)
+def undershoot(time, vout, step_time, level):
+    """How far vout falls below level after the step, never less than zero."""
     after = time >= step_time
-    if ahead.sum() < 3 or after.sum() < 3:
-        raise WaveformError("the run does not cover both sides of the step")
-    level = average(time[ahead], vout[ahead])
+    if after.sum() < 3:
+        raise WaveformError("the run ends at the step")
     return max(0.0, level - vout[after].min())
 
 
-def settling_time(time, vout, step_time, band, tail=1e-6):
-    """Time from the step until vout stays within band of its final value (the mean of the last tail).
+def settling_time(time, vout, step_time, level, band):
+    """Time from the step until vout stays within band of level.
 
-    A run whose last tail still moves by more than a quarter of the band against the tail before it has not
-    settled, so it has no final value and fails.
+    A run still outside the band at its last point has not settled, so it fails.
     """
-    last = time >= time[-1] - tail
-    before = (time >= time[-1] - 2 * tail) & ~last
-    if time[-1] - step_time <= 2 * tail or last.sum() < 3 or before.sum() < 3:
-        raise WaveformError("the run ends too soon after the step to find a final value")
-    final = average(time[last], vout[last])
-    if abs(final - average(time[before], vout[before])) > band / 4:
-        raise WaveformError(f"vout still moves by {1e3 * abs(final - average(time[before], vout[before])):.1f} mV "
-                            "in the last tail of the run, so it has not settled")
     after = time >= step_time
-    outside = np.abs(vout[after] - final) > band
-    if not outside.any():
+    outside = np.flatnonzero(np.abs(vout[after] - level) > band)
+    if not len(outside):
         return 0.0
-    index = np.flatnonzero(outside)[-1]
-    times = time[after]
-    return times[min(index + 1, len(times) - 1)] - step_time
+    if outside[-1] == after.sum() - 1:
+        raise WaveformError(f"vout ends {1e3 * (vout[-1] - level):+.1f} mV from its level, outside the "
+                            f"{1e3 * band:g} mV band, so it has not settled")
+    return time[after][outside[-1] + 1] - step_time
 
 
 def ripple_and_drift(time, vout):
@@ -64,6 +56,11 @@ def ripple_and_drift(time, vout):
     slope, offset = np.polyfit(time - time[0], vout, 1)
     residual = vout - (offset + slope * (time - time[0]))
     return residual.max() - residual.min(), slope * (time[-1] - time[0])
+
+
+def level_and_drift(time, vout):
+    """The time average of vout and the change of its straight-line trend over the span."""
+    return average(time, vout), ripple_and_drift(time, vout)[1]
 
 
 def equilibrium(time, vout, vcap, gain):

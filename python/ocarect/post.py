@@ -18,6 +18,16 @@ DIVIDER_RATIO = 8 / 25
 INTEGRATOR_GAIN = DIVIDER_RTH * INTEGRATOR_C2 / DIVIDER_RATIO
 LOGIC = 0.5  # share of VDD at which logic edges are taken
 
+# Settling: a level is taken only when its straight-line trend moves less than DRIFT_LIMIT over its window, and
+# reg's mean vout must lie within SETTLE_BAND of the level at which the integrator stops drifting.
+DRIFT_LIMIT = 2e-3
+SETTLE_BAND = 3e-3
+VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least once in the window
+STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
+STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
+STEP_BAND = 25e-3
+LINE_SPAN = 1e-6  # line compares the mean vout over this span before the amplitude ramp and at the end of the run
+
 
 def cpu_seconds(log):
     found = re.findall(r"(?:Total|Transient) analysis time(?: \(seconds\))? = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
@@ -28,13 +38,11 @@ def cpu_seconds(log):
 
 def regulation(folder):
     table = read_table(folder / "reg.dat", ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
-                                            "i(vload)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
-                                            "v(xdut.xea.vfb)", "v(xdut.xea.nint)"])
+                                            "i(vpout)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
+                                            "v(xdut.xea.vfb)", "v(xdut.xea.nint)", "v(xdut.vea)", "v(xdut.vbase)"])
     level = LOGIC * float(np.median(table["v(vdd)"]))
     windows, conducting, by_window = measure.gating(table["time"], [table["v(xdut.ca)"], table["v(xdut.cb)"]],
                                                     [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
-    if conducting == 0:
-        raise WaveformError(f"no packet in the measuring window ({windows} half-cycles), so the loop was never seen to act")
 
     # Average over whole carrier periods, from the first to the last rise of ca, so that reactive pin power cancels.
     starts = measure.edges(table["time"], table["v(xdut.ca)"], level)
@@ -44,10 +52,12 @@ def regulation(folder):
     time, vout = table["time"], table["v(vout)"]
     pins = [(table["v(rfa)"], table["i(vpina)"]), (table["v(rfb)"], table["i(vpinb)"])]
     control = -table["i(vdd)"]
+    power_in, power_out = measure.power_balance(time, pins, table["v(vdd)"], control, vout, table["i(vpout)"])
     ripple, drift = measure.ripple_and_drift(time, vout)
-    return {
+    figures = {
         "vout_v": average(time, vout),
-        "eff_pct": measure.efficiency(time, pins, table["v(vdd)"], control, vout, table["i(vload)"]),
+        "eff_pct": measure.efficiency(power_in, power_out),
+        "loss_mw": 1e3 * (power_in - power_out),
         "pctrl_uw": 1e6 * measure.supply_power(time, table["v(vdd)"], control),
         "ripple_mv": 1e3 * ripple,
         "drift_mv": 1e3 * drift,
@@ -56,16 +66,64 @@ def regulation(folder):
         "packets": conducting,
         "vout_settle_v": measure.equilibrium(time, vout, table["v(xdut.xea.vfb)"] - table["v(xdut.xea.nint)"], INTEGRATOR_GAIN),
     }
+    check_regulating(table["v(xdut.vea)"] - table["v(xdut.vbase)"], figures)
+    return figures
+
+
+def check_regulating(vea_over_base, figures):
+    """Fail a window in which the loop is not seen to regulate: vea on its bottom rail, or the loop not settled.
+
+    At light load vea dithers at the ramp base and the window may hold no packet; vea that never comes within
+    VEA_REACH of the base from below is on its rail.
+    """
+    closest = float(np.max(vea_over_base))
+    if closest < -VEA_REACH:
+        raise WaveformError(f"vea stays at least {-1e3 * closest:.1f} mV below vbase (it must come within "
+                            f"{1e3 * VEA_REACH:g} mV), so it is on its bottom rail and the loop is not regulating")
+    problems = []
+    offset = figures["vout_v"] - figures["vout_settle_v"]
+    if abs(offset) > SETTLE_BAND:
+        problems.append(f"vout_v = {figures['vout_v']:.4f} V lies {apart(offset)} vout_settle_v = "
+                        f"{figures['vout_settle_v']:.4f} V, more than {1e3 * SETTLE_BAND:g} mV")
+    if abs(figures["drift_mv"]) >= 1e3 * DRIFT_LIMIT:
+        problems.append(f"drift_mv = {figures['drift_mv']:+.2f}, not under {1e3 * DRIFT_LIMIT:g} mV")
+    if problems:
+        raise WaveformError("unsettled: " + "; ".join(problems))
+
+
+def apart(offset):
+    """'12.3 mV above' or '12.3 mV below', for an offset in volts."""
+    return f"{1e3 * abs(offset):.1f} mV {'above' if offset > 0 else 'below'}"
+
+
+def settled_level(part, where):
+    """The mean vout over a window, whose straight-line trend must move by less than DRIFT_LIMIT."""
+    level, drift = measure.level_and_drift(part["time"], part["v(vout)"])
+    if abs(drift) >= DRIFT_LIMIT:
+        raise WaveformError(f"unsettled: vout drifts {1e3 * drift:+.2f} mV in {where}, "
+                            f"not under {1e3 * DRIFT_LIMIT:g} mV")
+    return level
 
 
 def step(folder):
     table = read_table(folder / "step.dat", ["v(vout)", "i(vload)"])
-    time, load = table["time"], table["i(vload)"]
+    time, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
     edge = measure.edges(time, load, load.min() + 0.1 * (load.max() - load.min()))
     if len(edge) != 1:
         raise WaveformError(f"the load current has {len(edge)} rising edges, not one step")
-    return {"undershoot_mv": 1e3 * measure.undershoot(time, table["v(vout)"], edge[0]),
-            "settle_us": 1e6 * measure.settling_time(time, table["v(vout)"], edge[0], 25e-3)}
+    if edge[0] - STEP_BEFORE < time[0] or time[-1] - STEP_TAIL < edge[0]:
+        raise WaveformError(f"the run must cover {1e6 * STEP_BEFORE:g} us before the step and "
+                            f"{1e6 * STEP_TAIL:g} us after it")
+    level = settled_level(window(table, edge[0] - STEP_BEFORE, edge[0]),
+                          f"the {1e6 * STEP_BEFORE:g} us before the step")
+    tail = window(table, time[-1] - STEP_TAIL, time[-1])
+    missing = average(tail["time"], tail["v(vout)"]) - level
+    if abs(missing) > STEP_BAND:
+        raise WaveformError(f"vout has not recovered: its mean over the last {1e6 * STEP_TAIL:g} us lies "
+                            f"{apart(missing)} its level before the step, {level:.4f} V, "
+                            f"more than {1e3 * STEP_BAND:g} mV")
+    return {"undershoot_mv": 1e3 * measure.undershoot(time, vout, edge[0], level),
+            "settle_us": 1e6 * measure.settling_time(time, vout, edge[0], level, STEP_BAND)}
 
 
 def line(folder):
@@ -73,11 +131,12 @@ def line(folder):
     time, amplitude = table["time"], table["v(amp)"]
     low = amplitude <= amplitude.min() + 1e-3
     start = time[low][-1] if low.any() else None
-    if start is None or start < 1e-6 or amplitude[-1] - amplitude.min() < 0.3:
+    if start is None or start < LINE_SPAN or amplitude[-1] - amplitude.min() < 0.3:
         raise WaveformError("the amplitude does not step up from a held low level")
-    before = window(table, start - 1e-6, start)
-    after = window(table, time[-1] - 1e-6, time[-1])
-    return {"dvout_mv": 1e3 * abs(average(after["time"], after["v(vout)"]) - average(before["time"], before["v(vout)"]))}
+    span = f"{1e6 * LINE_SPAN:g} us"
+    low = settled_level(window(table, start - LINE_SPAN, start), f"the {span} before the amplitude ramp")
+    high = settled_level(window(table, time[-1] - LINE_SPAN, time[-1]), f"the last {span}")
+    return {"dvout_mv": 1e3 * abs(high - low)}
 
 
 def device_stress(folder):
