@@ -24,14 +24,21 @@ rref vrefsrc vref 1k
 vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
 rrst rstsrc rst_n 1k
 
-* output, the load source is the bench's
-cout vout 0 1u
-vload vout load 0
+* output network behind the vout pin ammeter; the load source is the bench's
+vpout vout vo 0
+cout vo 0 1u
+vload vo load 0
+
+* Level search source. It holds vout while a DC sweep finds the level at which this circuit's error amplifier
+* balances, and rlevel = 1e12 cuts it off before the transient.
+.param rlevel=1
+vlevel level 0 2.5
+rlevelsrc level vout {rlevel}
 
 xdut rfa rfb vout vdd vref rst_n 0 ocarect
 
-* Start near regulation. The slow states are the output, the integrator, the ramp trim and the vmax rail;
-* vea0 is the expected vea, at the ramp base when the load is light.
+* Start at regulation. The slow states are the output, the integrator, the ramp trim and the vmax rail. vout0 comes
+* from the level search; vea0 is the expected vea, which is the skip threshold at light load.
 .param vout0=2.5 vea0=0.13
-.ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0} v(xdut.xea.vfb)=0.8
+.ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0}
 .ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9 v(xdut.xps.sel)=2.08

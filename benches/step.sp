@@ -2,17 +2,17 @@ ocarectifier load step from 40 uA to 10 mA
 .include rectifier.inc
 .param amp=3.3
 .param carrier=13.56meg
-
-* The 40 uA interval starts 10 mV low, so the loop must deliver packets before the step.
-.param vout0=2.49 vea0=0.1
+.param vea_heavy={0.139 + 0.1*(3.3 - amp)}
+.csparam iload_now=40e-6
+.csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
-iload load 0 pwl(0 40u 1u 40u 1.1u 10m)
+iload load 0 pwl(0 40u 0.6u 40u 0.7u 10m)
 
-.save v(vout) i(vload)
-.tran 1n 5.5u 0
+.save v(vout) i(vload) v(xdut.vea) v(level) v(xdut.pwm)
 .control
-run
+.include level.inc
+tran 1n 4u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -2,15 +2,17 @@ ocarectifier device stress over the last two carrier periods
 .include rectifier.inc
 .param amp=3.4 iload=10m
 .param carrier=13.56meg
-.param vout0={iload > 1m ? 2.5 : 2.49} vea0={iload > 1m ? 0.13 : 0.1}
+.param vea_heavy={0.139 + 0.1*(3.3 - amp)}
+.csparam iload_now={iload}
+.csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-* Every node is saved from 1.05 us to the end, two carrier periods.
-.tran 1n 1.2u 1.05u
+* Every node is saved from 0.45 us to the end, two carrier periods.
 .control
-run
+.include level.inc
+tran 1n 0.6u 0.45u 0.1n
 listing e
 set filetype=ascii
 write stress.raw

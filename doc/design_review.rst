@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete
 cases through it by hand and reported only faults that they could show. A second reading of the revised plan
-found R9 and no serious fault. The table keeps each finding, the fix that the plan now carries, and the bench
+found R9 and no serious fault. The first circuit was then reviewed by running it (R10 to R17), and a second
+reading of the plan gave three more cases (R18 to R20). The table keeps each finding, the fix that the plan now carries, and the bench
 or test that covers it. A cover marked *not built yet* is listed in ``signoff/pending``.
 
 .. list-table::
@@ -77,7 +78,76 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
      - At 40 uA the loop only adds charge, so a run seeded at 2.500 V reads 2.4997 V after 8 us even when an OTA
        offset has moved the true level to 2.475 V and no packet ever comes.
      - moderate
-     - The 40 uA runs start VOUT about 10 mV below the expected level. A run whose window holds no packet fails.
-       ``reg`` also prints the VOUT at which the integrator stops drifting.
-     - The post-processing of ``reg`` fails on a window with no packet
-       (``tests/test_measure.py::test_no_packet_fails``). The planted 8 mV offset fault is *not built yet*.
+     - Every whole-circuit run first finds its own level in the same deck: a DC sweep of vout with the loop open
+       gives the VOUT at which this circuit's error amplifier balances, and the vea at which pwm stops passing a
+       packet. A 40 uA run starts 0.1 mV below that level with vea at that threshold. ``reg`` fails as unsettled
+       unless its mean VOUT lies within 3 mV of the VOUT at which the integrator stops drifting, and fails when vea
+       stays more than 20 mV below the ramp base (on its bottom rail). A window with no packet is no failure.
+     - ``tests/test_measure.py`` (``test_unsettled_integrator_fails``, ``test_low_settled_sample_passes``,
+       ``test_vea_on_rail_fails``). The planted 8 mV offset fault is *not built yet*.
+   * - R10
+     - ``reg`` seeded VOUT at 2.500 V and averaged 1 us of a 2 us run. With no delivery VOUT falls only 10 mV/us at
+       10 mA, so a circuit whose true level is 2.58 V read 2.51 to 2.55 V and passed.
+     - serious
+     - Each run starts at its own level (R9) and fails as unsettled unless its mean VOUT lies within 3 mV of the
+       VOUT at which the integrator stops drifting and drifts less than 2 mV over the window.
+     - ``test_unsettled_integrator_fails`` (a level 80 mV high that a short run would pass), ``test_drift_fails``.
+   * - R11
+     - A 40 uA mismatch sample whose level lies more than about 7 mV below nominal started above its own level, got
+       no packet and failed, while one 80 mV high passed.
+     - serious
+     - As R9 and R10. No packet alone is no failure.
+     - ``test_low_settled_sample_passes`` (a good sample 15 mV low).
+   * - R12
+     - Settling was taken against the last microsecond, so an output that falls 60 mV after the step and stays there
+       read 60 mV of undershoot and passed.
+     - serious
+     - ``step`` takes its band about the settled level before the step, and fails if VOUT is not back within 25 mV
+       of that level at the end of the record.
+     - ``test_step_without_recovery_fails`` (a flat 60 mV drop, and a recovery still 30 mV low at the end).
+   * - R13
+     - Efficiency left out the energy going into the 1 uF output capacitor: 64.2 % printed against 68.2 % at tt.
+     - serious
+     - Output power is taken from the current out of the vout pin (ammeter ``vpout``), which includes the
+       capacitor's C V dV/dt.
+     - ``test_efficiency_counts_output_capacitor`` and ``test_load_current_alone_misreads_the_case`` (a ramping
+       VOUT whose load-current figure is 2 points off).
+   * - R14
+     - The fixed-gate vmax selectors conducted from vmax into the clamped terminal: 7.2 mW of 12.4 mW loss at tt,
+       3.3 V and 10 mA, and 9 to 18 mW at 40 uA and 3.4 V.
+     - serious
+     - SELECTOR_FIX
+     - ``stage_off`` (net current into VOUT with both PFETs off within 20 uA at 3.4 V, every corner), and
+       ``reg`` ``loss_mw`` at 40 uA held to 1.5 mW at 3.0 and 3.4 V and every corner.
+   * - R15
+     - A quarter of the whole-circuit runs stopped with "timestep too small".
+     - serious
+     - CONVERGENCE_FIX
+     - Every whole-circuit run of CI. doc/design_notes.md records each attempt and the decks that judged it.
+   * - R16
+     - A whole-circuit run cost about 200 s of CPU a microsecond of carrier, against 15 s in the plan.
+     - serious
+     - CPU_FIX
+     - ``cpu_s`` of every whole-circuit run, and the CPU table in doc/design_notes.md. Open in ``signoff/pending``.
+   * - R17
+     - ``make demo`` printed its figures and then failed on a missed row, and the pending list and this table
+       claimed covers that did not exist.
+     - minor
+     - ``make demo`` judges only that its figures were printed. The texts were corrected.
+     - ``make demo``.
+   * - R18
+     - With vmax held within 0.2 V of VOUT by a switch, every half-cycle at 40 uA and 3.4 V would return about
+       20 pC from vmax to VOUT (0.54 mA), which the skipping loop cannot remove.
+     - serious
+     - vmax is bounded from below only, and no path leads from vmax into VOUT other than a one-way start-up device.
+     - ``stage_off``, as R14.
+   * - R19
+     - Settling to the last value of the record passes an output that never recovers.
+     - serious
+     - As R12.
+     - As R12.
+   * - R20
+     - A 40 uA mismatch sample cannot reach its own level within a short run if it starts above it.
+     - serious
+     - As R9.
+     - As R9 and R11.
