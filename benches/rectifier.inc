@@ -34,4 +34,4 @@ xdut rfa rfb vout vdd vref rst_n 0 ocarect
 * vea0 is the expected vea, at the ramp base when the load is light.
 .param vout0=2.5 vea0=0.13
 .ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0} v(xdut.xea.vfb)=0.8
-.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9 v(xdut.xps.sel)=2.08
+.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9

@@ -10,29 +10,53 @@ xnb rfb rfa vss vss sg13_hv_nmos w=2400u l=0.45u ng=240 $ mirror of xna
 xpa vout gate_a rfa vmax sg13_hv_pmos w=2400u l=0.4u ng=240 $ Rp 2.4 ohm, gate about 7 pF
 xpb vout gate_b rfb vmax sg13_hv_pmos w=2400u l=0.4u ng=240 $ mirror of xpa
 
-* vmax selector
-* The selector gates sit a fixed 0.42 V below vout. The dead band above vout is then Vt - 0.42 V at every
-* corner, so the PFET gates at vmax stay that far below threshold, and vmax never sinks below vout.
-xsa vmax sel rfa vmax sg13_hv_pmos w=1600u l=0.4u ng=160 $ recharges vmax after each turn-off within about 1 ns
-xsb vmax sel rfb vmax sg13_hv_pmos w=1600u l=0.4u ng=160 $ mirror of xsa
+* vmax selectors
+* Each selector is an active diode from its terminal into vmax. A common-gate comparator holds the switch's gate
+* at vmax until its terminal stands above vmax, so no selector conducts into a terminal below vmax.
+xmref nref nref vmax vmax sg13_hv_pmos w=2u l=0.45u $ reference diode, matched to xmcpa and xmcpb
+xrref nref nbias vss rhigh w=0.5u l=55u $ about 150 kohm, 9 uA at tt, the only steady draw on vmax
+xmrefn nbias nbias vss vss sg13_hv_nmos w=2u l=0.45u $ mirror input for the comparator sinks
+xcref nref vmax cap_cmim w=26u l=26u $ 1 pF, nref follows vmax through the driver's turn-off step
+
+* side a selector
+xmcpa cmpa nref rfa vmax sg13_hv_pmos w=2u l=0.45u $ common-gate input, same as xmref
+xmcna cmpa nbias vss vss sg13_hv_nmos w=2.5u l=0.45u $ 1.25 times the reference, trips 34 to 50 mV above vmax
+xmsa1n sela1 cmpa vss vss sg13_hv_nmos w=2u l=0.45u $ threshold near 1.15 V, trips early on a fast rise
+xmsa1p sela1 cmpa vmax vmax sg13_hv_pmos w=1u l=0.4u $ weak, keeps the load on cmpa low
+xmsa2n sela2 sela1 vss vss sg13_hv_nmos w=4u l=0.45u $ taper of about 4
+xmsa2p sela2 sela1 vmax vmax sg13_hv_pmos w=8u l=0.4u $ twice the NMOS
+xmsa3n gsela sela2 vss vss sg13_hv_nmos w=16u l=0.45u ng=2 $ turns xsa on within about 0.3 ns
+xmsa3p gsela sela2 vmax vmax sg13_hv_pmos w=48u l=0.4u ng=4 $ 3x the NMOS, turns xsa off as fast
+xsa vmax gsela rfa vmax sg13_hv_pmos w=240u l=0.4u ng=24 $ 21 ohm at Vgs -3.1 V, a 2 ns time constant with the 96 pF
+
+* side b selector
+xmcpb cmpb nref rfb vmax sg13_hv_pmos w=2u l=0.45u $ mirror of xmcpa
+xmcnb cmpb nbias vss vss sg13_hv_nmos w=2.5u l=0.45u $ mirror of xmcna
+xmsb1n selb1 cmpb vss vss sg13_hv_nmos w=2u l=0.45u $ mirror of xmsa1n
+xmsb1p selb1 cmpb vmax vmax sg13_hv_pmos w=1u l=0.4u $ mirror of xmsa1p
+xmsb2n selb2 selb1 vss vss sg13_hv_nmos w=4u l=0.45u $ mirror of xmsa2n
+xmsb2p selb2 selb1 vmax vmax sg13_hv_pmos w=8u l=0.4u $ mirror of xmsa2p
+xmsb3n gselb selb2 vss vss sg13_hv_nmos w=16u l=0.45u ng=2 $ mirror of xmsa3n
+xmsb3p gselb selb2 vmax vmax sg13_hv_pmos w=48u l=0.4u ng=4 $ mirror of xmsa3p
+xsb vmax gselb rfb vmax sg13_hv_pmos w=240u l=0.4u ng=24 $ mirror of xsa
+
+* start-up path
 xss vmax vmax vout vmax sg13_hv_pmos w=10u l=0.4u ng=1 $ start-up only, one way so vmax never feeds vout
-xrs1 vout sel vss rhigh w=0.5u l=30u $ one of six equal segments, sel at 5/6 of vout, 5 uA
-xrs2 sel vss vss rhigh w=0.5u l=30u b=4 $ the other five segments, bent
-xcs1 sel vout cap_cmim w=70u l=70u $ 37 pF in all holds sel against the selector gate charge
-xcs2 sel vout cap_cmim w=70u l=70u $ part of 37 pF
-xcs3 sel vout cap_cmim w=70u l=70u $ part of 37 pF
-xcs4 sel vout cap_cmim w=70u l=70u $ part of 37 pF
-xcs5 sel vout cap_cmim w=70u l=70u $ part of 37 pF
 
 * vmax decoupling
-xcd1 vmax vss cap_cmim w=70u l=70u $ 59 pF in all holds vmax through a skipped half-cycle
-xcd2 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd3 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd4 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd5 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd6 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd7 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
-xcd8 vmax vss cap_cmim w=70u l=70u $ part of 59 pF
+xcd1 vmax vss cap_cmim w=70u l=70u $ 96 pF in all, the driver's 20 pC turn-off charge droops vmax 0.2 V
+xcd2 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd3 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd4 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd5 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd6 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd7 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd8 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd9 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd10 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd11 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd12 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
+xcd13 vmax vss cap_cmim w=70u l=70u $ part of 96 pF
 
 * side a input buffers
 xia1 a_inv ga vss vss sg13_lv_nmos w=2u l=0.13u $ light load on the buf_4 output
@@ -74,6 +98,8 @@ xdb4 gate_b b_drive vmax vmax sg13_hv_pmos w=240u l=0.4u ng=24 $ mirror of xda4
 xcw_gate_a gate_a vss cparasitic c=200f $ estimated gate_a route across 2400u of fingers
 xcw_gate_b gate_b vss cparasitic c=200f $ estimated gate_b route
 xcw_vmax vmax vss cparasitic c=100f $ estimated vmax rail
+xcw_gsela gsela vss cparasitic c=50f $ estimated gsela route across 240u of fingers
+xcw_gselb gselb vss cparasitic c=50f $ estimated gselb route
 xcw_rfa rfa vss cparasitic c=200f $ estimated rfa bus
 xcw_rfb rfb vss cparasitic c=200f $ estimated rfb bus
 xcw_vout vout vss cparasitic c=200f $ estimated vout bus

@@ -46,7 +46,40 @@ while rst_n is low. Because the ramp only rises inside a window, pwm can only fa
   the driver draws about 18 pC from vmax, so vmax lags the terminal by 0.41 to 0.46 V for about 1 ns (`driver`,
   all corners). The PFET's remaining forward tail is 0.3 mA at tt. In a skipped half-cycle at ff_hot the off
   PFET passes a 0.27 mA peak (0.33 mA at 3.4 V) as its terminal passes 2.9 V, about 19 uA averaged, close to the
-  40 uA load. An active selector is the fix if `reg` at 40 uA and ff_hot shows it.
+  40 uA load. The active selectors below removed that off-PFET current but not the lag after turn-off.
+- **Fixed-gate selectors discharged vmax into the low terminal.** Each selector was an hv PMOS from its terminal
+  to vmax with its gate at sel, 5/6 of vout. While its own terminal was clamped low, vmax became its source at
+  |Vgs| near 1 V, so it discharged vmax into that terminal while the other selector recharged vmax from the high
+  one. Gating each selector from the opposite terminal does not cure this, because both terminals sit near ground
+  at every crossing. That version pulled vmax down to 1.5 V and drew 44 mA out of vout through the start-up diode
+  (`stage_off`, tt). Fix: each selector is now an active diode. A common-gate comparator (xmcpa against the
+  reference diode xmref on vmax) and three inverters on vmax hold the 240u switch's gate at vmax until its own
+  terminal stands 34 to 50 mV above vmax, so vmax holds the last peak and no selector conducts into a terminal
+  below it. sel, its divider and its 37 pF are gone, and the 37 pF moved into the vmax decoupling (96 pF). The
+  one-way start-up diode from vout stays. Most of the remaining loss is the selector gates and their inverters,
+  which switch once a half-cycle, and 6 to 15 uA of comparator reference from vmax. Schematic figures of
+  `stage_off` at 3.4 V with both PFETs off, over the last three carrier periods of 400 ns:
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | net current into vout, fixed-gate selectors (uA) | -4.05 | -2.85 | +22.4 |
+  | net current into vout, active selectors (uA) | +0.001 | +0.001 | +0.38 |
+  | stage loss, fixed-gate selectors (mW) | 14.2 | 9.9 | 19.9 |
+  | stage loss, active selectors (mW) | 0.36 | 0.33 | 0.41 |
+  | largest lag of vmax, active selectors (V) | 0.12 | 0.13 | 0.11 |
+
+  At 3.0 V and tt the loss is 0.26 mW and the lag 0.12 V. Started from vmax and vout at 0 V, vmax is within 0.15 V
+  of the peak from the third carrier period on at ss_cold. On `driver` (3.3 V) d_on and d_off moved by at most
+  0.07 ns (0.82 and 1.19 ns at tt), and the off PFET's peak in the skipped half-cycle at ff_hot fell from 0.29 mA
+  to 0.013 mA, because vmax no longer sags to sel plus a threshold between the peaks. The lag after each
+  turn-off is no better. It peaks at 0.31 to 0.47 V and stays above 0.2 V for 1.5 to 3.7 ns, against 0.40 to
+  0.48 V for 1.5 to 2.6 ns before (periods 3 to 5, all corners). The driver takes its 20 pC from vmax in 0.5 ns, while the comparator needs
+  about 1 ns to turn its switch on and the switch's 21 ohm recharges 96 pF with a 2 ns time constant. A 960u
+  switch brought some turn-offs under 0.2 V but not all, and more than doubled the `stage_off` loss. The worst
+  terminal pair on the selectors is 3.39 V (xsb gate to rfb, `driver` at 3.4 V, ss_cold). In `reg` at tt,
+  3.4 V and 40 uA the whole circuit held 2.5052 V and took 1.5 mW from the carrier and VDD in all (6.6 %), where
+  the fixed-gate selectors alone had burned 9 to 18 mW. The `reg` run at tt, 3.3 V and 10 mA stopped with
+  timestep too small at 469 ns, so the efficiency row has no new figure.
 
 ## Bias
 
