@@ -41,4 +41,4 @@ xdut rfa rfb vout vdd vref rst_n 0 ocarect
 * from the level search; vea0 is the expected vea, which is the skip threshold at light load.
 .param vout0=2.5 vea0=0.13
 .ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0}
-.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9 v(xdut.xps.sel)=2.08
+.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9
