@@ -12,7 +12,7 @@ ramp amp 0 1meg
 bsrc sa sb v=v(amp)*sin(2*pi*carrier*time)
 iload load 0 {iload}
 
-.save v(vout) v(amp) v(xdut.vea) v(level) v(xdut.pwm)
+.save v(vout) v(amp) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
 tran 1n 3.2u 0.1u 0.1n

@@ -29,16 +29,16 @@ vpout vout vo 0
 cout vo 0 1u
 vload vo load 0
 
-* Level search source. It holds vout while a DC sweep finds the level at which this circuit's error amplifier
-* balances, and rlevel = 1e12 cuts it off before the transient.
+* Level search servo. It holds vout where vea rests at 0.2 V for the operating point, and rlevel = 1e12 cuts it off
+* before the transient.
 .param rlevel=1
-vlevel level 0 2.5
+blevel level 0 v=2.3 + v(xdut.vea)
 rlevelsrc level vout {rlevel}
 
 xdut rfa rfb vout vdd vref rst_n 0 ocarect
 
 * Start at regulation. The slow states are the output, the integrator, the ramp trim and the vmax rail. vout0 comes
-* from the level search; vea0 is the expected vea, which is the skip threshold at light load.
+* from the level search; vea0 is the expected vea, which is the ramp base at light load.
 .param vout0=2.5 vea0=0.13
 .ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0}
 .ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9

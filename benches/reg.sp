@@ -10,7 +10,7 @@ vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
 .save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
-+ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase) v(level) v(xdut.pwm)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
 tran 1n 1.2u 0.4u 0.1n

@@ -9,7 +9,7 @@ ocarectifier load step from 40 uA to 10 mA
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 0.6u 40u 0.7u 10m)
 
-.save v(vout) i(vload) v(xdut.vea) v(level) v(xdut.pwm)
+.save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
 tran 1n 4u 0 0.1n
