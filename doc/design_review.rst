@@ -116,18 +116,25 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
      - The fixed-gate vmax selectors conducted from vmax into the clamped terminal: 7.2 mW of 12.4 mW loss at tt,
        3.3 V and 10 mA, and 9 to 18 mW at 40 uA and 3.4 V.
      - serious
-     - SELECTOR_FIX
+     - Each selector is an active diode. A common-gate comparator on vmax holds the switch's gate at vmax until its
+       own terminal stands 34 to 50 mV above vmax, so no selector conducts into a terminal below vmax. Gating each
+       selector from the opposite terminal was simulated and failed, because both terminals sit near ground at every
+       crossing and vmax emptied into them.
      - ``stage_off`` (net current into VOUT with both PFETs off within 20 uA at 3.4 V, every corner), and
        ``reg`` ``loss_mw`` at 40 uA held to 1.5 mW at 3.0 and 3.4 V and every corner.
    * - R15
      - A quarter of the whole-circuit runs stopped with "timestep too small".
      - serious
-     - CONVERGENCE_FIX
+     - The stops were NaN from PSP evaluations at Newton iterates of 1e6 V, after a latch (the gating latch or a
+       level shifter) passed its switching point within one long step. The kit's PSP has no Newton limiting, and
+       ngspice starts the next attempt from the NaN iterate. The whole-circuit runs use KLU with a 0.1 ns step
+       ceiling, and the level search's operating point uses Sparse 1.3.
      - Every whole-circuit run of CI. doc/design_notes.md records each attempt and the decks that judged it.
    * - R16
      - A whole-circuit run cost about 200 s of CPU a microsecond of carrier, against 15 s in the plan.
      - serious
-     - CPU_FIX
+     - chgtol 1e-13 with KLU and the 0.1 ns ceiling takes 30 % fewer iterations at the same accuracy, and runs that
+       start at their own level are shorter. A run still costs 170 to 230 s a microsecond, so the row stays open.
      - ``cpu_s`` of every whole-circuit run, and the CPU table in doc/design_notes.md. Open in ``signoff/pending``.
    * - R17
      - ``make demo`` printed its figures and then failed on a missed row, and the pending list and this table

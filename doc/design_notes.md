@@ -232,52 +232,97 @@ the decision node, followed by a low-threshold buffer.
 
 ## Whole circuit
 
-The first whole-circuit run regulates. At tt, 3.3 V amplitude and 10 mA, with ngspice's tolerances at
-reltol 1e-4 and vntol 10 uV, the window from 2 to 4 us gave VOUT 2.5052 V, efficiency 65.4 %, control power
-271 uW, 0.42 mV of ripple, every half-cycle conducting and none ended by the window (a hand run of the `reg` deck,
-836 s of CPU for 4 us). The efficiency is short of the specification's 70 %.
+Every whole-circuit bench (`reg`, `step`, `line`, `stress`) first finds its own operating level in the same deck,
+with the same mismatch draw. At DC the integrator capacitor opens the loop, so a bench servo holds vout through
+1 ohm at 2.3 V plus vea. The operating point then leaves the OTA in its linear range (vea near 0.21 V), and vout
+is the level at which this circuit's error amplifier balances. The servo is then cut off (1e12 ohm) and the
+transient starts at that level. A 40 uA run starts 0.1 mV below it with vea at the ramp base, so the loop must add
+charge to hold it. A 10 mA run starts at the level with vea at an expected value, 0.139 V at 3.3 V and 0.1 V more
+for every volt of amplitude less. Every run prints `level_v`, `vout_start_v` and `vea_start_v`.
 
-- **CPU time.** The kit's PSP model costs about 13 us of CPU for each device evaluation here, and the circuit has
-  about 245 MOS. Each edge of a half-cycle (the crossing at t1, the gate pulse, the end of the window and the
-  sawtooth's compare and pump) takes about 100 timesteps at reltol 1e-4, about 1000 a carrier period, so the run
-  costs about 200 s of CPU a microsecond, against the plan's 15 s. Replacing the logic's delay chain with an RC
-  cut it by a quarter.
-- **Timestep too small.** At every tolerance tried, ngspice stops with "timestep too small, trouble with node
-  sa" somewhere between a hundred nanoseconds and a few microseconds into most runs, at a place that moves with
-  any change to the deck. sa is only the first node of the deck (moving the source made the message name ta), so
-  the message does not point at the culprit. The last accepted points before a stop show logic and RC-delay
-  edges switching, and std-cell stack nodes kicked 0.2 to 0.3 V below ground. None of these removed it: reltol
-  from 1e-4 to 5e-3, vntol up to 0.3 mV, abstol 10 pA, gmin 1e-10, rshunt from 1 Gohm down to 10 Mohm, KLU,
-  trapezoidal integration, first-order Gear, smaller maximum steps, stray capacitance and 100 kohm bleeds on the
-  floating source, a Norton source, and the old delay-cell chain in the logic. Runs that stop give no figure, and
-  their rows stay open in `signoff/pending`.
-- **Tolerances kept.** The whole-circuit benches run at the global reltol 1e-4 and vntol 10 uV. At reltol 5e-3
-  the same deck was six times faster, but against the reltol 1e-4 run above it read VOUT 4.5 mV lower and the
-  efficiency 6.4 points lower (59.0 %), with 93 % of half-cycles conducting, so the loose setting was not kept.
-  With reltol 5e-3 and trtol 1 the efficiency came back to 65.6 %, at the same CPU cost as reltol 1e-4.
-- **Run lengths.** To keep CI within its time limit at about 200 s of CPU a microsecond, `reg` runs 2 us and
-  measures its last microsecond, `step` puts the step at 1 us and runs to 5.5 us, `line` holds 3.0 V to 1.2 us,
-  ramps to 3.4 V by 2.0 us and runs to 3.2 us, and `stress` runs 1.2 us and keeps the last two carrier periods.
-  These are shorter than the plan's 8, 14, 16 and 8 us. A settling time still needs its own last two
-  microseconds to agree within a quarter of the 25 mV band, or the run fails as unsettled.
-- **Efficiency falls with amplitude.** In the CI run's `reg` at tt the efficiency reads 83.7 % at 3.0 V,
+- **A DC sweep of the level failed at ss_cold.** The first version swept vout from 2.35 to 2.65 V and took the
+  crossing of vea. At -40 C the sweep stopped after a few points, and on KLU even the servo's single operating
+  point failed, while on Sparse 1.3 it converged. The search now uses that one operating point on Sparse and then
+  switches the solver to KLU for the transient (see Convergence).
+
+`reg` runs 1.2 us and measures its last 0.8 us over whole carrier periods. It fails as unsettled unless the
+window's mean VOUT lies within 3 mV of the VOUT at which the integrator stops drifting (`vout_settle_v`) and VOUT
+drifts less than 2 mV, and it fails when vea stays more than 20 mV below vbase (vea on its bottom rail). A 40 uA
+window with no packet is no failure. `step` holds 40 uA for 0.6 us, steps to 10 mA in 100 ns and runs to 4 us. It
+takes its band about the level of the 0.5 us before the step and fails if VOUT is not back within 25 mV of it at
+the end. `line` holds 3.0 V to 1.2 us, ramps to 3.4 V by 2.0 us and runs to 3.2 us, and each of its two 1 us levels
+must drift less than 2 mV. `stress` runs 0.6 us and keeps every node of the last two carrier periods. Output power
+is taken from the current out of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window
+is counted.
+
+- **Efficiency falls with amplitude.** In the first CI run's `reg` at tt the efficiency read 83.7 % at 3.0 V,
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
-  voltage, not VOUT's. The charge of each packet is then paid at VOUT/V_source. A conduction that ends at t2
-  instead of starting at t1 (trailing-edge modulation), or a much shorter d_on, would take the packet where the
-  source is nearest VOUT. This is the first candidate for the efficiency row.
+  voltage. Those figures also left out the output capacitor and included the selectors' loss (`stage_off`).
 
-## CPU time of the whole-circuit benches
+## Convergence
 
-From the `.ci/run` of 2026-12-20 in a clean clone (ngspice's analysis time, one thread each, eight runs at a
-time on 8 cores):
+The first circuit's whole-circuit runs stopped with "timestep too small" at random places (21 of 78 runs in its
+CI run). The cause was traced with a small library, loaded into ngspice for this investigation only and not
+part of the project, which wraps the kit's compiled PSP and r3_cmc models, reports the first evaluation that
+returns a value that is not a number, and prints the nodes that move most in each Newton iteration.
 
-| Bench | Carrier time | CPU time a run | Runs | Stopped with timestep too small |
-|---|---|---|---|---|
-| reg | 2 us | 283 to 521 s | 63 | 16 |
-| step | 5.5 us | 1109 to 1213 s | 6 | 3 |
-| line | 3.2 us | 741 to 781 s | 3 | 0 |
-| stress | 1.2 us | 189 to 228 s | 6 | 2 |
+- **What stops a run.** In the deck `reg` at tt, 3.4 V and 40 uA, which stopped at 83.93 ns every time, the
+  failing time point is one step of 0.32 ns across the rise of ca. Within that step clock recovery trips, the
+  gating latch sets, ga rises and the A level shifter flips. After 25 iterations node a_shift jumps from 0.14 V to
+  405 V in one Newton update, then to kilovolts, and eight iterations later the PSP evaluations return NaN. The
+  same trace on three more stops (reltol 1e-3 at 677 ns, ff_hot at 91 ns, ff_hot at 235 ns) shows the same pattern:
+  the gating latch, ga, the input buffers of the power stage and the level shifter leave the rails by kilovolts
+  within one or two iterations while a latch passes its switching point.
+- **Why it never recovers.** ngspice raises the transient iteration limit to at least 100 a time point, so a
+  diverging iteration has time to reach 1e6 V. The kit's compiled PSP has no Newton limiting, unlike the SPICE
+  built-in MOS models, so nothing bounds an update. After the failed time point ngspice cuts the step and starts
+  the next attempt from the last iterate, which now holds NaN, so every smaller step fails too.
+- **Smaller excursions recover.** Iterates of 20 to 400 V at std-cell stack nodes, the sawtooth's latch and the
+  gating latch occur several times a period and recover. A run stops only when one grows past the range in which
+  PSP evaluates to a number.
 
-That is 140 to 260 s of CPU a microsecond of carrier, against the plan's 15 s, and the whole CI run took 3927 s
-of wall time.
+Any change of a deck moves its stop, so each attempt was judged on decks that had stopped, 2 us of `reg` each
+(the old bench, 3.0 or 3.4 V, 40 uA or 10 mA, tt, ss_cold and ff_hot, nominal and mismatch seeds):
+
+| Attempt | Decks | Stopped | Verdict |
+|---|---|---|---|
+| Sparse 1.3, step ceiling 0.2 ns | 7 | 3 | no |
+| Sparse 1.3, step ceiling 0.2 ns, 73 fF on a_shift and b_shift to balance the level-shifter latch | 2 that had stopped | 1 | no |
+| KLU, step ceiling 0.2 ns | 4 that had stopped with Sparse | 0 | helps |
+| KLU, step ceiling 0.2 ns, chgtol 1e-13 | 6 | 2 (both ff_hot) | no |
+| Sparse 1.3, step ceiling 0.05 ns | 2 that had stopped | 0 | helps |
+| KLU, step ceiling 0.05 ns, chgtol 1e-13 | 9, five of which had stopped | 0 | cures |
+| KLU, step ceiling 0.1 ns, chgtol 1e-13 | 5 that had stopped | 0 | cures, kept |
+
+The whole-circuit benches therefore run on KLU (`[spice] options` of the configuration) with a 0.1 ns step
+ceiling. Both bear on the cause: the ceiling keeps a latch from passing its switching point inside one long step,
+so Newton starts near the solution, and the jump from a sane iterate to kilovolts in one update (ff_hot, 91 ns)
+points at the linear solve, which KLU does differently. The solver's internals were not examined.
+FULLRUN_CONVERGENCE
+
+## CPU time
+
+A whole-circuit run evaluates about 240 PSP instances at about 12 us each (measured with the same library), so a
+Newton iteration costs about 4 ms, and a carrier period takes about 1000 time points of 3 to 5 iterations. The
+tolerances were compared on one deck, `reg` at tt, 3.3 V and 10 mA from its start to 400 ns, averaged from 200 to
+400 ns, against a reference at reltol 1e-5:
+
+| Setting | Iterations | VOUT (mV from reference) | Efficiency (points from reference) |
+|---|---|---|---|
+| reference, reltol 1e-5, Sparse or KLU | 56 667 | 0 | 0 (69.00 %) |
+| reltol 1e-4, the first circuit's setting | 29 417 | -0.01 | -0.05 |
+| reltol 1e-4, chgtol 1e-13 | 18 251 | -0.05 | -0.20 |
+| reltol 1e-4, trtol 20 | 21 896 | -0.02 | -0.16 |
+| reltol 1e-3 | 14 867 | -0.08 | -0.58 |
+| reltol 1e-4, chgtol 3e-13 | 14 620 | -0.12 | -0.87 |
+| reltol 3e-4, chgtol 1e-13 | 13 762 | -0.10 | -0.55 |
+| reltol 1e-4, chgtol 1e-13, KLU, step ceiling 0.1 ns (kept) | 20 449 | -0.02 | -0.14 |
+| reltol 1e-4, chgtol 1e-13, step ceiling 0.05 ns | 29 383 | +0.02 | +0.01 |
+
+The kept setting takes 30 % fewer iterations than the first circuit's at the same accuracy. With the runs now
+starting at their own level they are also shorter (`reg` 1.2 us instead of 2 us, `step` 4 us instead of 5.5 us,
+`stress` 0.6 us instead of 1.2 us). A run still costs about 170 to 230 s of CPU a microsecond of carrier, against
+50 s asked for and 15 s in the plan. Reaching that needs fewer devices or fewer edges in the circuit, not looser
+tolerances: every looser setting above misses the 0.5-point bound. This stays open in `signoff/pending`.
+FULLRUN_CPU
