@@ -142,10 +142,15 @@ def test_vea_must_reach_vbase(offset, rise, passes, tmp_path, monkeypatch, capsy
     assert passes or "bottom rail" in printed
 
 
-@pytest.mark.parametrize("case, says", [("reg_drift_up.dat", "drift_mv = +2.5"),
-                                        ("reg_drift_down.dat", "drift_mv = -2.4")])
-def test_drift_fails(case, says, tmp_path, monkeypatch, capsys):
-    code, values, printed = run_post(tmp_path, "reg", case, monkeypatch, capsys)
+@pytest.mark.parametrize("bench, case, says", [
+    ("reg", "reg_drift_up.dat", "drift_mv = +2.5"),
+    ("reg", "reg_drift_down.dat", "drift_mv = -2.4"),
+    ("step", "step_unsettled_up.dat", "+2.50 mV in the 0.5 us before the step"),
+    ("step", "step_unsettled_down.dat", "-2.50 mV in the 0.5 us before the step"),
+    ("line", "line_drift_before.dat", "+2.50 mV in the 1 us before the amplitude ramp"),
+    ("line", "line_drift_after.dat", "+2.50 mV in the last 1 us")])
+def test_unsettled_runs_fail(bench, case, says, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_post(tmp_path, bench, case, monkeypatch, capsys)
     assert code == 1
     assert "unsettled" in printed and says in printed
     assert not values
@@ -173,14 +178,6 @@ def test_step_without_recovery_fails(case, says, tmp_path, monkeypatch, capsys):
     code, values, printed = run_post(tmp_path, "step", case, monkeypatch, capsys)
     assert code == 1
     assert "not recovered" in printed and says in printed
-    assert not values
-
-
-@pytest.mark.parametrize("case, says", [("step_unsettled_up.dat", "+2.50 mV"), ("step_unsettled_down.dat", "-2.50 mV")])
-def test_step_unsettled_before_fails(case, says, tmp_path, monkeypatch, capsys):
-    code, values, printed = run_post(tmp_path, "step", case, monkeypatch, capsys)
-    assert code == 1
-    assert "unsettled" in printed and says in printed and "before the step" in printed
     assert not values
 
 
@@ -214,15 +211,6 @@ def test_line_regulation(tmp_path, monkeypatch, capsys):
     code, values, _ = run_post(tmp_path, "line", "line_known.dat", monkeypatch, capsys)
     assert code == 0
     assert values["dvout_mv"] == pytest.approx(19.25, abs=0.05)
-
-
-@pytest.mark.parametrize("case, says", [("line_drift_before.dat", "+2.50 mV in the 1 us before the amplitude ramp"),
-                                        ("line_drift_after.dat", "+2.50 mV in the last 1 us")])
-def test_line_unsettled_fails(case, says, tmp_path, monkeypatch, capsys):
-    code, values, printed = run_post(tmp_path, "line", case, monkeypatch, capsys)
-    assert code == 1
-    assert "unsettled" in printed and says in printed
-    assert not values
 
 
 # stress
