@@ -25,3 +25,13 @@ alterparam vea0 = $vea_start
 alterparam rlevel = 1e12
 option klu
 reset
+
+* At 10 mA the expected vea is only a fit, and an error in it leaves the integrator drifting for microseconds. A
+* short run finds the vea that this sample's loop holds, and the measured run starts from it.
+if iload_now >= 1m
+  tran 1n 0.3u 0 0.1n
+  meas tran vea_held_v avg v(xdut.vea) from=0.15u to=0.3u
+  set vea_start = $&vea_held_v
+  alterparam vea0 = $vea_start
+  reset
+end

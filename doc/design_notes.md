@@ -237,8 +237,13 @@ with the same mismatch draw. At DC the integrator capacitor opens the loop, so a
 1 ohm at 2.3 V plus vea. The operating point then leaves the OTA in its linear range (vea near 0.21 V), and vout
 is the level at which this circuit's error amplifier balances. The servo is then cut off (1e12 ohm) and the
 transient starts at that level. A 40 uA run starts 0.1 mV below it with vea at the ramp base, so the loop must add
-charge to hold it. A 10 mA run starts at the level with vea at an expected value, 0.139 V at 3.3 V and 0.1 V more
-for every volt of amplitude less. Every run prints `level_v`, `vout_start_v` and `vea_start_v`.
+charge to hold it. A 10 mA run starts at the level with vea at an expected value fitted to the first runs at each corner (0.146 V at
+3.3 V and tt), then runs 0.3 us and restarts from the level with vea and the integrator at the mean vea of the last
+0.15 us of that short run (`vea_held_v`). Every run prints `level_v`, `vout_start_v` and `vea_start_v`.
+
+- **A fitted vea alone left mismatch samples unsettled.** With vea started from the fit, three ff_hot mismatch
+  samples at 3.4 V and 10 mA ended 3.1 to 3.5 mV below the level at which their integrators stop drifting, because
+  the integrator's error decays over microseconds. The short run that measures the held vea was added for them.
 
 - **A DC sweep of the level failed at ss_cold.** The first version swept vout from 2.35 to 2.65 V and took the
   crossing of vea. At -40 C the sweep stopped after a few points, and on KLU even the servo's single operating
