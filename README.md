@@ -39,32 +39,33 @@ the loop skips half-cycles.
 
 ## Results
 
-The figures come from the schematic netlists (no layout is drawn yet), in the run of `signoff run
-signoff/ocarectifier.toml` that `.ci/run` made in a clean clone on 2026-12-20 (65 minutes on 8 cores). The
-efficiency and undershoot windows were then narrowed to whole carrier periods and to the last three periods
-before the step; the figures marked * are those of the same waveforms measured again by the current code.
+All figures come from the schematic netlists (no layout is drawn yet), in the run of `signoff run
+signoff/ocarectifier.toml` that `.ci/run` made of commit 854ac2e in a clean clone on 2026-12-21 (62 minutes on
+8 cores). Every whole-circuit figure is from a run that started at its own level and passed the settling test.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5046 V | tt | met |
-| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5046 to 2.5068 V | all | met |
-| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5005 to 2.5083 V | 8 of 12 points | open, 4 points without a figure |
-| Output under mismatch | 2.425 to 2.575 V | 2.4974 to 2.5191 V | samples that finished | open, some samples without a figure |
-| Step undershoot, 40 uA to 10 mA | at most 120 mV | 0.5 to 3.6 mV * | 3 of 6 points | open, 3 points without a figure |
-| Step settling within 25 mV | at most 10 us | 0 us | 3 of 6 points | open, 3 points without a figure |
-| Efficiency at 3.3 V and 10 mA | at least 70 % | 64.2 % tt, 64.1 % ss_cold, 55.0 % ff_hot * | all | missed |
-| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 3.9 to 7.3 mV | all | met |
-| Control power, tt | at most 500 uW | 270 to 277 uW | 3 of 4 points | open, 1 point without a figure |
-| Device stress at 3.4 V | at most 3.6 V | 3.35 to 3.51 V | 4 of 6 points | open, 2 points without a figure |
+| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5053 V | tt | met |
+| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5053 to 2.5072 V | all | met |
+| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5050 to 2.5079 V | all | met |
+| Output under mismatch | 2.425 to 2.575 V | 2.4914 to 2.5145 V | 46 of 48 samples | open, 2 ff_hot samples at 40 uA fail as unsettled |
+| Step undershoot, 40 uA to 10 mA | at most 120 mV | 4.3 to 9.0 mV | all | met |
+| Step settling within 25 mV | at most 10 us | 0 us (never left the band) | all | met |
+| Efficiency at 3.3 V and 10 mA | at least 70 % | 81.3 % tt, 80.6 % ss_cold, 80.9 % ff_hot | all | met |
+| Efficiency, stretch | at least 80 % | same | all | met |
+| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 3.7 mV tt, 4.3 mV ff_hot | 2 of 3 corners | open, ss_cold fails as unsettled |
+| Control power, tt | at most 500 uW | 258 to 277 uW | tt | met |
+| Device stress at 3.4 V | at most 3.6 V | 3.40 to 3.79 V | all | missed at 10 mA (level-shifter latch, a_shift to vmax) |
 | Error amplifier phase margin | at least 45 deg | 63.9 to 78.8 deg | all | met |
 | Bias phase margin | at least 45 deg | 79.7 to 80.2 deg | all | met |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 to 2.37 us | all | met |
 | Loop phase margin, model; model against transistors | | | | not built yet |
 | Logic bench, reset, route and slack | | | | not built yet |
 
-A point without a figure is a whole-circuit run that ngspice stopped with "timestep too small", or a 40 uA run
-whose window held no packet, which fails by design. Every open row is listed in `signoff/pending` with its reason,
-and doc/design_notes.md gives the block figures and the design failures met on the way.
+The rectifier's own loss at 40 uA is 0.59 to 1.11 mW (limit 1.5 mW, a row of this project), and with both PFETs
+off the power stage passes 0.0006 to 0.38 uA into VOUT at 3.4 V (limit 20 uA). No whole-circuit run stopped.
+Every open row is listed in `signoff/pending` with its reason, and doc/design_notes.md gives the block figures,
+the design failures met on the way, the convergence study and the CPU times.
 
 ## Using it
 
@@ -83,7 +84,7 @@ CI runs `.ci/run`, which installs the packages, runs `make test` and prints `sig
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, and the top level `ocarect.spice` that the benches include |
-| benches/ | ngspice testbenches, one a bench of `signoff/ocarectifier.toml` |
+| benches/ | ngspice testbenches, one a bench of `signoff/ocarectifier.toml`; `rectifier.inc` and `level.inc` are the whole-circuit surroundings and the level search that every whole-circuit bench shares |
 | python/ocarect/ | measurements of the whole-circuit benches (efficiency, droop, settling, ripple, stress) |
 | tests/ | pytest tests of the measurements, on synthetic waveforms in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |

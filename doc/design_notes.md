@@ -304,7 +304,12 @@ The whole-circuit benches therefore run on KLU (`[spice] options` of the configu
 ceiling. Both bear on the cause: the ceiling keeps a latch from passing its switching point inside one long step,
 so Newton starts near the solution, and the jump from a sane iterate to kilovolts in one update (ff_hot, 91 ns)
 points at the linear solve, which KLU does differently. The solver's internals were not examined.
-FULLRUN_CONVERGENCE
+
+In the `.ci/run` of commit 854ac2e in a clean clone, no whole-circuit run stopped (78 runs). In the full
+`signoff run` just before it, with the same numerics but without the 10 mA runs' short first run, 1 of 81 runs
+stopped (ff_hot, 3.0 V, 10 mA, mismatch sample 2, at 1.197 us). The same sample and point had stopped at 533 ns on
+KLU with a 0.2 ns ceiling and at 91 ns on Sparse, so it is the hardest deck met, and the cure is not shown to be
+complete. This is listed in `signoff/pending`.
 
 ## CPU time
 
@@ -330,4 +335,15 @@ starting at their own level they are also shorter (`reg` 1.2 us instead of 2 us,
 `stress` 0.6 us instead of 1.2 us). A run still costs about 170 to 230 s of CPU a microsecond of carrier, against
 50 s asked for and 15 s in the plan. Reaching that needs fewer devices or fewer edges in the circuit, not looser
 tolerances: every looser setting above misses the 0.5-point bound. This stays open in `signoff/pending`.
-FULLRUN_CPU
+
+From the `.ci/run` of commit 854ac2e in a clean clone (ngspice's analysis time, one thread each, eight runs at a
+time on 8 cores, 3699 s of wall time for the whole CI run):
+
+| Bench | Carrier time a run | CPU time a run | Runs | Stopped |
+|---|---|---|---|---|
+| reg | 1.2 us, and a 0.3 us first run at 10 mA | 142 to 319 s | 63 | 0 |
+| step | 4 us | 845 to 892 s | 6 | 0 |
+| line | 3.2 us and a 0.3 us first run | 641 to 751 s | 3 | 0 |
+| stress | 0.6 us, and a 0.3 us first run at 10 mA | 77 to 131 s | 6 | 0 |
+
+The level search's operating point adds about 10 to 30 s to each run.
