@@ -73,7 +73,8 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
        against 3.6 V.
      - watch
      - No change.
-     - ``stress`` at 3.4 V and both loads, every corner, over every terminal pair of every device.
+     - ``stress`` at 3.4 V and both loads, every corner, over every terminal pair of every device. Since the active
+       selectors keep vmax at the terminal's peak it misses at 10 mA (3.69 to 3.79 V), which is open.
    * - R9
      - At 40 uA the loop only adds charge, so a run seeded at 2.500 V reads 2.4997 V after 8 us even when an OTA
        offset has moved the true level to 2.475 V and no packet ever comes.

@@ -81,6 +81,13 @@ while rst_n is low. Because the ramp only rises inside a window, pwm can only fa
   the fixed-gate selectors alone had burned 9 to 18 mW. The `reg` run at tt, 3.3 V and 10 mA stopped with
   timestep too small at 469 ns, so the efficiency row has no new figure.
 
+- **vmax now holds the overshoot, and stress misses at 10 mA.** With the active selectors vmax keeps the
+  terminal's peak, including the jump of about 0.25 V after each PFET turn-off, which the fixed-gate selectors
+  used to leak away. At 3.4 V and 10 mA the largest pair is then 3.69 V at ff_hot, 3.75 V at tt and 3.79 V at
+  ss_cold, across the A level shifter's latch PMOS (xla3) from a_shift to vmax, against 3.6 V (`stress`, CI run of
+  commit 854ac2e). At 40 uA it is 3.40 to 3.53 V. Bounding vmax, or taking the shifter's low rail above ground, is
+  the next step. Open in `signoff/pending`.
+
 ## Bias
 
 VREF is forced across an rppd string by a five-transistor amplifier whose tail comes from a supply resistor, so
@@ -260,6 +267,11 @@ must drift less than 2 mV. `stress` runs 0.6 us and keeps every node of the last
 is taken from the current out of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window
 is counted.
 
+- **A sample whose output rises without a packet.** At ff_hot, mismatch sample 2, 40 uA, both amplitudes, VOUT
+  rises about 3 mV in the first 0.8 us while no gate pulse is counted in the window, then flattens, so the runs
+  fail as unsettled (4.2 and 4.4 mV above the level at which the integrator stops drifting). The charge path was
+  not found in this round. The off PFETs conducting while vmax lags the terminal is the first suspect, since the
+  selector comparator's trip has not been run under mismatch.
 - **Efficiency falls with amplitude.** In the first CI run's `reg` at tt the efficiency read 83.7 % at 3.0 V,
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
