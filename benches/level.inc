@@ -1,7 +1,7 @@
 * Find the level at which this circuit's error amplifier balances. The bench servo moves the level source with vea,
 * so the OTA, open at DC because of the integrator capacitor, rests in its linear range and vout is the level.
-* This operating point converges on Sparse 1.3 at -40 C where KLU fails, and the transient converges on KLU where
-* Sparse stops, so the solver is switched between the two.
+* This operating point converged on Sparse 1.3 at -40 C where KLU without the 1e12 ohm node shunt failed, and the
+* transient converges on KLU where Sparse stops, so the solver is switched between the two.
 option sparse
 op
 let level_v = v(vout)
