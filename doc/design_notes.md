@@ -288,9 +288,9 @@ returns a value that is not a number, and prints the nodes that move most in eac
   failing time point is one step of 0.32 ns across the rise of ca. Within that step clock recovery trips, the
   gating latch sets, ga rises and the A level shifter flips. After 25 iterations node a_shift jumps from 0.14 V to
   405 V in one Newton update, then to kilovolts, and eight iterations later the PSP evaluations return NaN. The
-  same trace on three more stops (reltol 1e-3 at 677 ns, ff_hot at 91 ns, ff_hot at 235 ns) shows the same pattern:
-  the gating latch, ga, the input buffers of the power stage and the level shifter leave the rails by kilovolts
-  within one or two iterations while a latch passes its switching point.
+  same trace on three more stops (reltol 1e-3 at 677 ns, and ff_hot at 3.4 V and 40 uA at 91 ns and 235 ns)
+  shows the same pattern: the gating latch, ga, the input buffers of the power stage and the level shifter leave
+  the rails by kilovolts within one or two iterations while a latch passes its switching point.
 - **Why it never recovers.** ngspice raises the transient iteration limit to at least 100 a time point, so a
   diverging iteration has time to reach 1e6 V. The kit's compiled PSP has no Newton limiting, unlike the SPICE
   built-in MOS models, so nothing bounds an update. After the failed time point ngspice cuts the step and starts
@@ -299,8 +299,11 @@ returns a value that is not a number, and prints the nodes that move most in eac
   gating latch occur several times a period and recover. A run stops only when one grows past the range in which
   PSP evaluates to a number.
 
-Any change of a deck moves its stop, so each attempt was judged on decks that had stopped, 2 us of `reg` each
-(the old bench, 3.0 or 3.4 V, 40 uA or 10 mA, tt, ss_cold and ff_hot, nominal and mismatch seeds):
+Any change of a deck moves its stop, so each attempt was judged on decks that had stopped, 2 us of `reg` each on
+the old bench, at tt, ss_cold and ff_hot, nominal and mismatch seeds. The decks of the first, second, third and
+fifth rows, and three of the nine in the sixth and of the five in the last, were meant to cover 3.0 V and 10 mA
+too, but a slip in the script that wrote them left every one at 3.4 V and 40 uA. The other decks cover 3.0 and
+3.4 V at 40 uA and 10 mA as intended.
 
 | Attempt | Decks | Stopped | Verdict |
 |---|---|---|---|
@@ -320,8 +323,8 @@ points at the linear solve, which KLU does differently. The solver's internals w
 In the `.ci/run` of commit 854ac2e in a clean clone, no whole-circuit run stopped (78 runs). In the full
 `signoff run` just before it, with the same numerics but without the 10 mA runs' short first run, 1 of 81 runs
 stopped (ff_hot, 3.0 V, 10 mA, mismatch sample 2, at 1.197 us). The same sample and point had stopped at 533 ns on
-KLU with a 0.2 ns ceiling and at 91 ns on Sparse, so it is the hardest deck met, and the cure is not shown to be
-complete. This is listed in `signoff/pending`.
+KLU with a 0.2 ns ceiling, and the same sample at 3.4 V and 40 uA at 91 ns on Sparse, so it is the hardest sample
+met, and the cure is not shown to be complete. This is listed in `signoff/pending`.
 
 ## CPU time
 
