@@ -69,6 +69,7 @@ xla1 a_shift_n a_buf vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ 10x the latch PMO
 xla2 a_shift a_inv vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ same as xla1
 xla3 a_shift_n a_shift vmax vmax sg13_hv_pmos w=2u l=0.4u ng=1 $ weak latch so the hv NMOS wins
 xla4 a_shift a_shift_n vmax vmax sg13_hv_pmos w=2u l=0.4u ng=1 $ same as xla3
+xca_shift a_shift vss cap_cmim w=6u l=6u $ 54 fF, holds a_shift near ground while xla3's gate couples the fall of a_shift_n
 
 * side a driver
 xda1 a_drive a_shift_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ fanout of about 10 into xda3 and xda4
@@ -87,6 +88,7 @@ xlb1 b_shift_n b_buf vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ mirror of xla1
 xlb2 b_shift b_inv vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ mirror of xla2
 xlb3 b_shift_n b_shift vmax vmax sg13_hv_pmos w=2u l=0.4u ng=1 $ mirror of xla3
 xlb4 b_shift b_shift_n vmax vmax sg13_hv_pmos w=2u l=0.4u ng=1 $ mirror of xla4
+xcb_shift b_shift vss cap_cmim w=6u l=6u $ mirror of xca_shift
 
 * side b driver
 xdb1 b_drive b_shift_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ mirror of xda1
