@@ -1,37 +1,33 @@
-* Find the level at which this circuit's error amplifier balances. The bench servo moves the level source with vea,
-* so the OTA, open at DC because of the integrator capacitor, rests in its linear range and vout is the level.
-* This operating point converged on Sparse 1.3 at -40 C where KLU without the 1e12 ohm node shunt failed, and the
+* Find the level at which this circuit's error amplifier balances, with the bench servo on.
+* The operating points converge on Sparse 1.3 at -40 C where KLU without the 1e12 ohm node shunt failed, and the
 * transient converges on KLU where Sparse stops, so the solver is switched between the two.
 option sparse
+alterparam voff = 2.3
+reset
 op
 let level_v = v(vout)
 let vbase_v = v(xdut.vbase)
+print level_v vbase_v
+set level = $&level_v
+
+* At 40 uA the loop fires a packet whenever vea stands above the skip threshold as a window opens, which the
+* comparator's offset can move away from vbase. Sweep the servo so that vea passes through the comparator's trip
+* with the ramp at its base, and start just above it: one packet, then vea dithers there as it does when settled.
 if iload_now < 1m
-  let start = level_v - 0.1m
-  let vea_start = vbase_v
+  let sweep_low = $level - 0.25
+  let sweep_high = $level - 0.04
+  dc vlevel $&sweep_low $&sweep_high 1m
+  meas dc vea_trip_v find v(xdut.vea) when v(xdut.pwm)=0.5 cross=1
+  let vea_start = vea_trip_v + 0.5m
 else
-  let start = level_v
   let vea_start = vea_heavy
 end
-set start = $&start
-set vea_start = $&vea_start
-let vout_start_v = start
 let vea_start_v = vea_start
-print level_v vout_start_v vea_start_v
+let voff_start = $level - vea_start
+set voff_start = $&voff_start
+print vea_start_v
 
-* Start the transient there, with the level source cut off
-alterparam vout0 = $start
-alterparam vea0 = $vea_start
-alterparam rlevel = 1e12
+* Start the transient there, the servo cut after its operating point
+alterparam voff = $voff_start
 option klu
 reset
-
-* At 10 mA the expected vea is only a fit, and an error in it leaves the integrator drifting for microseconds. A
-* short run finds the vea that this sample's loop holds, and the measured run starts from it.
-if iload_now >= 1m
-  tran 1n 0.3u 0 0.1n
-  meas tran vea_held_v avg v(xdut.vea) from=0.15u to=0.3u
-  set vea_start = $&vea_held_v
-  alterparam vea0 = $vea_start
-  reset
-end

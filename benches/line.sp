@@ -1,26 +1,37 @@
-ocarectifier line regulation, amplitude ramped from 3.0 to 3.4 V at 10 mA
+ocarectifier line regulation, settled levels at 3.0 and 3.4 V amplitude and 10 mA
 .include rectifier.inc
-.param iload=10m
+.param amp=3.0 iload=10m
 .param carrier=13.56meg
-* Expected vea at 10 mA, fitted to the first runs at each corner, with vdd standing for the corner
-.param vea_heavy={0.175 + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
+* Expected vea at 10 mA for each amplitude, the fit of reg
+.param vea_fit={0.146 + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
 .csparam iload_now={iload}
-.csparam vea_heavy={vea_heavy}
+.csparam vea_low={vea_fit + 0.095*0.3}
+.csparam vea_high={vea_fit - 0.095*0.1}
 
-* amplitude held at 3.0 V, then ramped to 3.4 V from 1.2 to 2.0 us
-vamp amp 0 pwl(0 3.0 1.2u 3.0 2.0u 3.4)
-ramp amp 0 1meg
-bsrc sa sb v=v(amp)*sin(2*pi*carrier*time)
+vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-.save v(vout) v(amp) v(xdut.vea) v(xdut.vbase)
+.save v(xdut.pwm) v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 .control
-.include level.inc
-tran 1n 3.2u 0.1u 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata line.dat v(vout) v(amp)
+
+* Each amplitude from its own level
+let vea_heavy = vea_low
+alterparam amp = 3.0
+.include level.inc
+tran 1n 0.8u 0.3u 0.1n
+wrdata line_low.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
++ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
+
+let vea_heavy = vea_high
+alterparam amp = 3.4
+.include level.inc
+tran 1n 0.8u 0.3u 0.1n
+wrdata line_high.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
++ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 rusage totiter traniter trantime
 .endc
 .end

@@ -11,6 +11,10 @@ ltank ta tl 0.7u
 rtank tl tb 1.99
 ctank ta tb 197p
 
+* Preset the inductor to its steady-state current at the carrier's zero crossing, so that the tank starts without a
+* DC offset that decays over 200 ns
+ipreset ta tl pwl(0 {amp/(6.283185307*carrier*0.7u)} 10p 0)
+
 * pin ammeters
 vpina ta rfa 0
 vpinb tb rfb 0
@@ -21,7 +25,7 @@ rvdd vddsrc vdd 1
 cvdd vdd 0 1n
 vref vrefsrc 0 0.8
 rref vrefsrc vref 1k
-vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
+vrst rstsrc 0 pwl(0 0 10n 0 10.2n {vdd})
 rrst rstsrc rst_n 1k
 
 * output network behind the vout pin ammeter; the load source is the bench's
@@ -29,16 +33,17 @@ vpout vout vo 0
 cout vo 0 1u
 vload vo load 0
 
-* Level search servo. It holds vout where vea rests at 0.2 V for the operating point, and rlevel = 1e12 cuts it off
-* before the transient.
-.param rlevel=1
-blevel level 0 v=2.3 + v(xdut.vea)
-rlevelsrc level vout {rlevel}
+* Level search servo. Every operating point holds vout at voff plus vea, so the OTA, open at DC because of the
+* integrator capacitor, rests in its linear range with vout at its balance and vea at that level less voff. A
+* transient's own operating point is one of these, so every state of the loop starts consistent, and the servo is
+* cut at the first time step.
+.param voff=2.3
+vlevel loff 0 {voff}
+blevel level 0 v=v(loff) + v(xdut.vea)
+vcut cut 0 pwl(0 1 1p 0)
+bservo level vout i=v(cut)*(v(level) - v(vout))
 
 xdut rfa rfb vout vdd vref rst_n 0 ocarect
 
-* Start at regulation. The slow states are the output, the integrator, the ramp trim and the vmax rail. vout0 comes
-* from the level search; vea0 is the expected vea, which is the ramp base at light load.
-.param vout0=2.5 vea0=0.13
-.ic v(vout)={vout0} v(xdut.vea)={vea0} v(xdut.xea.nint)={vea0}
-.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)=2.9
+* Start the slow states that the servo does not set: the ramp trim and the vmax rail
+.ic v(xdut.xsaw.vctl)=0.44 v(xdut.vmax)={amp-0.13}

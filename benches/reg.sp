@@ -10,11 +10,11 @@ ocarectifier closed-loop regulation
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-.save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
+.save v(xdut.pwm) v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
 + v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 1.2u 0.4u 0.1n
+tran 1n 0.8u 0.3u 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -8,12 +8,12 @@ ocarectifier load step from 40 uA to 10 mA
 .csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
-iload load 0 pwl(0 40u 0.6u 40u 0.7u 10m)
+iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
 
-.save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
+.save v(xdut.pwm) v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 4u 0 0.1n
+tran 1n 2.3u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

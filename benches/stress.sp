@@ -10,10 +10,10 @@ ocarectifier device stress over the last two carrier periods
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-* Every node is saved from 0.45 us to the end, two carrier periods.
+* Every node is saved from 0.3 us to the end, two carrier periods.
 .control
 .include level.inc
-tran 1n 0.6u 0.45u 0.1n
+tran 1n 0.45u 0.3u 0.1n
 listing e
 set filetype=ascii
 write stress.raw

@@ -146,9 +146,7 @@ def test_vea_must_reach_vbase(offset, rise, passes, tmp_path, monkeypatch, capsy
     ("reg", "reg_drift_up.dat", "drift_mv = +2.5"),
     ("reg", "reg_drift_down.dat", "drift_mv = -2.4"),
     ("step", "step_unsettled_up.dat", "+2.50 mV in the 0.5 us before the step"),
-    ("step", "step_unsettled_down.dat", "-2.50 mV in the 0.5 us before the step"),
-    ("line", "line_drift_before.dat", "+2.50 mV in the 1 us before the amplitude ramp"),
-    ("line", "line_drift_after.dat", "+2.50 mV in the last 1 us")])
+    ("step", "step_unsettled_down.dat", "-2.50 mV in the 0.5 us before the step")])
 def test_unsettled_runs_fail(bench, case, says, tmp_path, monkeypatch, capsys):
     code, values, printed = run_post(tmp_path, bench, case, monkeypatch, capsys)
     assert code == 1
@@ -207,10 +205,48 @@ def test_undershoot_sign():
 
 # line
 
-def test_line_regulation(tmp_path, monkeypatch, capsys):
-    code, values, _ = run_post(tmp_path, "line", "line_known.dat", monkeypatch, capsys)
+def run_line(tmp_path, low, high, monkeypatch, capsys):
+    """Run post line on two reg-style tables, each a case name or a table changed in the test."""
+    for name, case in (("low", low), ("high", high)):
+        table = read_table(CASES / case) if isinstance(case, str) else case
+        with open(tmp_path / f"line_{name}.dat", "w") as out:
+            out.write(" ".join(table) + "\n")
+            np.savetxt(out, np.column_stack(list(table.values())), fmt="%.10g")
+    return post_in(tmp_path, "line", monkeypatch, capsys)
+
+
+def shifted(case, volts):
+    table = read_table(CASES / case)
+    table["v(vout)"] = table["v(vout)"] + volts
+    return table
+
+
+@pytest.mark.parametrize("shift", [19.25e-3, -19.25e-3])
+def test_line_regulation(shift, tmp_path, monkeypatch, capsys):
+    """The high amplitude settles 19.25 mV above or below the low one."""
+    code, values, _ = run_line(tmp_path, "reg_known.dat", shifted("reg_known.dat", shift), monkeypatch, capsys)
     assert code == 0
-    assert values["dvout_mv"] == pytest.approx(19.25, abs=0.05)
+    assert values["dvout_mv"] == pytest.approx(19.25, abs=0.01)
+    assert values["vout_high_v"] - values["vout_low_v"] == pytest.approx(shift, abs=1e-5)
+
+
+@pytest.mark.parametrize("low, high, says", [
+    ("reg_known.dat", "reg_drift_up.dat", "at the high amplitude: unsettled: drift_mv = +2.5"),
+    ("reg_unsettled_high.dat", "reg_known.dat", "at the low amplitude: unsettled: vout_v")])
+def test_line_unsettled_level_fails(low, high, says, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_line(tmp_path, low, high, monkeypatch, capsys)
+    assert code == 1
+    assert says in printed
+    assert not values
+
+
+def test_line_without_high_level_fails(tmp_path, monkeypatch, capsys):
+    code, values, printed = run_line(tmp_path, "reg_known.dat", "reg_known.dat", monkeypatch, capsys)
+    assert code == 0
+    (tmp_path / "line_high.dat").unlink()
+    code, values, printed = post_in(tmp_path, "line", monkeypatch, capsys)
+    assert code == 1
+    assert not values
 
 
 # stress
@@ -261,7 +297,8 @@ def test_post_fails_without_waveform(tmp_path, monkeypatch, capsys):
 
 
 def test_post_fails_without_finished_run(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "line_known.dat", tmp_path / "line.dat")
+    shutil.copy(CASES / "reg_known.dat", tmp_path / "line_low.dat")
+    shutil.copy(CASES / "reg_known.dat", tmp_path / "line_high.dat")
     (tmp_path / "run.log").write_text("ngspice stopped\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["line"]) == 1

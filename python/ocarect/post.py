@@ -26,7 +26,6 @@ VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least onc
 STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
 STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
 STEP_BAND = 25e-3
-LINE_SPAN = 1e-6  # line compares the mean vout over this span before the amplitude ramp and at the end of the run
 
 
 def cpu_seconds(log):
@@ -36,8 +35,8 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
-def regulation(folder):
-    table = read_table(folder / "reg.dat", ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
+def regulation(folder, name="reg.dat"):
+    table = read_table(folder / name, ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
                                             "i(vpout)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
                                             "v(xdut.xea.vfb)", "v(xdut.xea.nint)", "v(xdut.vea)", "v(xdut.vbase)"])
     level = LOGIC * float(np.median(table["v(vdd)"]))
@@ -127,16 +126,15 @@ def step(folder):
 
 
 def line(folder):
-    table = read_table(folder / "line.dat", ["v(vout)", "v(amp)"])
-    time, amplitude = table["time"], table["v(amp)"]
-    low = amplitude <= amplitude.min() + 1e-3
-    start = time[low][-1] if low.any() else None
-    if start is None or start < LINE_SPAN or amplitude[-1] - amplitude.min() < 0.3:
-        raise WaveformError("the amplitude does not step up from a held low level")
-    span = f"{1e6 * LINE_SPAN:g} us"
-    low = settled_level(window(table, start - LINE_SPAN, start), f"the {span} before the amplitude ramp")
-    high = settled_level(window(table, time[-1] - LINE_SPAN, time[-1]), f"the last {span}")
-    return {"dvout_mv": 1e3 * abs(high - low)}
+    """Change of the settled vout from 3.0 to 3.4 V amplitude, each level from a run that must pass reg's checks."""
+    levels = {}
+    for amplitude in ("low", "high"):
+        try:
+            levels[amplitude] = regulation(folder, f"line_{amplitude}.dat")["vout_v"]
+        except WaveformError as error:
+            raise WaveformError(f"at the {amplitude} amplitude: {error}") from None
+    return {"dvout_mv": 1e3 * abs(levels["high"] - levels["low"]),
+            "vout_low_v": levels["low"], "vout_high_v": levels["high"]}
 
 
 def device_stress(folder):

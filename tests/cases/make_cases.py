@@ -136,28 +136,6 @@ def step():
     step_case("step_unsettled_down.dat", -2.5e-3, 2.42, 2.485)
 
 
-def line_case(name, before, after):
-    """A line.dat: 3.0 V held to 6 us, ramped to 3.4 V by 10 us and held to 16 us.
-
-    vout moves linearly by before over 5 to 6 us about a mean of 2.500 V, ramps to 2.520 V by 10 us, holds, and
-    moves by after over 15 to 16 us from 2.520 V, a mean of 2.520 V + after / 2.
-    """
-    time = np.linspace(0, 16e-6, 1601)
-    amp = np.interp(time, [0, 6e-6, 10e-6, 16e-6], [3.0, 3.0, 3.4, 3.4])
-    vout = np.interp(time, [0, 5e-6, 6e-6, 10e-6, 15e-6, 16e-6],
-                     [2.5 - before / 2, 2.5 - before / 2, 2.5 + before / 2, 2.52, 2.52, 2.52 + after])
-    write(name, {"time": time, "v(vout)": vout, "v(amp)": amp})
-
-
-def line():
-    """line_known: +1.5 mV before the ramp and -1.5 mV at the end, dvout 20 - 0.75 = 19.25 mV.
-    line_drift_before, line_drift_after: 2.5 mV of drift in one window, 1.5 mV of the other sign in the other.
-    """
-    line_case("line_known.dat", 1.5e-3, -1.5e-3)
-    line_case("line_drift_before.dat", 2.5e-3, -1.5e-3)
-    line_case("line_drift_after.dat", -1.5e-3, 2.5e-3)
-
-
 def stress_case():
     """Worst pair 3.45 V on xm2 (g2 to s2); a bench device outside xdut sees 5 V and a thermal node 50 V, neither counted."""
     listing = """\t* stress case
@@ -195,6 +173,5 @@ def garbled():
 if __name__ == "__main__":
     regulation()
     step()
-    line()
     stress_case()
     garbled()

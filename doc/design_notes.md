@@ -240,38 +240,48 @@ the decision node, followed by a low-threshold buffer.
 ## Whole circuit
 
 Every whole-circuit bench (`reg`, `step`, `line`, `stress`) first finds its own operating level in the same deck,
-with the same mismatch draw. At DC the integrator capacitor opens the loop, so a bench servo holds vout through
-1 ohm at 2.3 V plus vea. The operating point then leaves the OTA in its linear range (vea near 0.21 V), and vout
-is the level at which this circuit's error amplifier balances. The servo is then cut off (1e12 ohm) and the
-transient starts at that level. A 40 uA run starts 0.1 mV below it with vea at the ramp base, so the loop must add
-charge to hold it. A 10 mA run starts at the level with vea at an expected value fitted to the first runs at each corner (0.146 V at
-3.3 V and tt), then runs 0.3 us and restarts from the level with vea and the integrator at the mean vea of the last
-0.15 us of that short run (`vea_held_v`). Every run prints `level_v`, `vout_start_v` and `vea_start_v`.
+with the same mismatch draw. At DC the integrator capacitor opens the loop, so a bench servo holds vout at voff
+plus vea through 1 S. Every operating point then leaves the OTA in its linear range, with vout at the level at
+which this circuit's error amplifier balances and vea at that level less voff. The servo is cut by a PWL source
+1 ps after t = 0, so the transient's own operating point is one of these and every state of the loop (the OTA's
+inner nodes, the integrator capacitor, vfb) starts consistent. Only the ramp trim (vctl at 0.44 V) and the vmax
+rail (0.13 V below the amplitude) are set by initial conditions, and the tank's inductor is preset to its
+steady-state current at t = 0.
 
-- **A fitted vea alone left mismatch samples unsettled.** With vea started from the fit, three ff_hot mismatch
-  samples at 3.4 V and 10 mA ended 3.1 to 3.5 mV below the level at which their integrators stop drifting, because
-  the integrator's error decays over microseconds. The short run that measures the held vea was added for them.
+- The level search runs with voff = 2.3 V and prints `level_v`.
+- At 10 mA the transient starts at the level with vea at a value fitted to the runs at each corner (0.146 V at
+  3.3 V and tt, with 0.095 V per volt of amplitude and a vdd term standing for the corner).
+- At 40 uA a DC sweep of the servo takes vea through the PWM comparator's trip with the ramp at its base
+  (`vea_trip_v`), and the transient starts at the level with vea 0.5 mV above that trip. The loop then fires one
+  packet and dithers there, as it does when settled.
 
-- **A DC sweep of the level failed at ss_cold.** The first version swept vout from 2.35 to 2.65 V and took the
-  crossing of vea. At -40 C the sweep stopped after a few points, and on KLU even the servo's single operating
-  point failed, while on Sparse 1.3 it converged. The search now uses that one operating point on Sparse and then
-  switches the solver to KLU for the transient (see Convergence).
+Every run prints `level_v` and `vea_start_v`. `reg` runs 0.8 us and measures its last 0.5 us over whole carrier
+periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of the VOUT at which the integrator
+stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
+vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
+10 mA in 100 ns and runs to 2.3 us. It takes its band about the level of the 0.5 us before the step and fails if
+VOUT is not back within 25 mV of it at the end. `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at
+3.4 V, each from its own level, and both must pass `reg`'s settling checks. `stress` runs 0.45 us and keeps every
+node of the last two carrier periods. Output power is taken from the current out of the vout pin, so the energy
+that the 1 uF capacitor takes or gives in the window is counted.
 
-`reg` runs 1.2 us and measures its last 0.8 us over whole carrier periods. It fails as unsettled unless the
-window's mean VOUT lies within 3 mV of the VOUT at which the integrator stops drifting (`vout_settle_v`) and VOUT
-drifts less than 2 mV, and it fails when vea stays more than 20 mV below vbase (vea on its bottom rail). A 40 uA
-window with no packet is no failure. `step` holds 40 uA for 0.6 us, steps to 10 mA in 100 ns and runs to 4 us. It
-takes its band about the level of the 0.5 us before the step and fails if VOUT is not back within 25 mV of it at
-the end. `line` holds 3.0 V to 1.2 us, ramps to 3.4 V by 2.0 us and runs to 3.2 us, and each of its two 1 us levels
-must drift less than 2 mV. `stress` runs 0.6 us and keeps every node of the last two carrier periods. Output power
-is taken from the current out of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window
-is counted.
-
-- **A sample whose output rises without a packet.** At ff_hot, mismatch sample 2, 40 uA, both amplitudes, VOUT
-  rises about 3 mV in the first 0.8 us while no gate pulse is counted in the window, then flattens, so the runs
-  fail as unsettled (4.2 and 4.4 mV above the level at which the integrator stops drifting). The charge path was
-  not found in this round. The off PFETs conducting while vmax lags the terminal is the first suspect, since the
-  selector comparator's trip has not been run under mismatch.
+- **A start with vea and the integrator forced by initial conditions kicked vea.** The previous benches started
+  from `.ic` on vout, vea and the integrator node. The OTA's inner nodes were then not consistent with vea, and at
+  t = 0 vea jumped by 50 to 140 mV (to 0.24 V from 0.099 V at ff_hot, 40 uA) and relaxed over about 100 ns. At
+  40 uA that kick fired packets until vea had fallen back below the skip threshold. This was the charge that raised
+  VOUT by 3 mV without a counted packet in ff_hot mismatch sample 2 (both amplitudes), which then failed as
+  unsettled. At 10 mA the runs needed a 0.3 us first run to measure the vea that the loop held. With the servo's
+  operating point as the start, sample 2 reads 2.5141 V against its rest level of 2.5137 V (run of
+  `signoff sim ... reg --corner ff_hot --at amp=3.0 --at iload=40e-6 --samples 4`, schematic), the first run is
+  gone, and its 0.25 us of carrier a run is saved.
+- **A DC sweep of the level failed at ss_cold.** A first level search swept vout from 2.35 to 2.65 V and took
+  the crossing of vea. At -40 C the sweep stopped after a few points, and on KLU even the servo's single operating
+  point failed, while on Sparse 1.3 it converged. The operating points and the 40 uA sweep of the servo now run on
+  Sparse, and the solver is switched to KLU for the transient (see Convergence).
+- **The tank started with a DC offset.** With no initial current in the 0.7 uH inductor, the tank's steady state
+  needs a DC offset current of up to 55 mA that decays with L/R of about 175 ns through the source and the tank's
+  own resistance, and shifts both terminals while it does. The inductor is now preset through its operating point,
+  as in `stage_off`.
 - **Efficiency falls with amplitude.** In the first CI run's `reg` at tt the efficiency read 83.7 % at 3.0 V,
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
@@ -345,11 +355,32 @@ tolerances were compared on one deck, `reg` at tt, 3.3 V and 10 mA from its star
 | reltol 1e-4, chgtol 1e-13, KLU, step ceiling 0.1 ns (kept) | 20 449 | -0.02 | -0.14 |
 | reltol 1e-4, chgtol 1e-13, step ceiling 0.05 ns | 29 383 | +0.02 | +0.01 |
 
-The kept setting takes 30 % fewer iterations than the first circuit's at the same accuracy. With the runs now
-starting at their own level they are also shorter (`reg` 1.2 us instead of 2 us, `step` 4 us instead of 5.5 us,
-`stress` 0.6 us instead of 1.2 us). A run still costs about 170 to 230 s of CPU a microsecond of carrier, against
-50 s asked for and 15 s in the plan. Reaching that needs fewer devices or fewer edges in the circuit, not looser
-tolerances: every looser setting above misses the 0.5-point bound. This stays open in `signoff/pending`.
+The kept setting takes 30 % fewer iterations than the first circuit's at the same accuracy. Every looser setting
+above misses the 0.5-point bound, so tolerances are not the way to the 50 s a microsecond that is asked for.
+
+A profile of the first 0.2 us of the same deck (tt, 3.3 V, 10 mA; ngspice's `rusage all` and the library that
+times each model evaluation) shows where the time goes. The deck holds 273 PSP instances, which take 12.6 us an
+evaluation, and 49 r3_cmc resistors at 3.5 us. Loading the matrix is 92 % of the analysis time, the factor and
+solve 5 %. The run takes 3.7 Newton iterations a time point and about 1200 time points a carrier period, and 60 %
+of its accepted time points sit at the 0.1 ns step ceiling. The other 40 % fall within the edges of the
+half-cycle, at 10 to 60 ps, where the latches, comparators and drivers switch.
+
+| Step ceiling (same deck, 0.2 us) | Time points (rejected) | Iterations | Analysis time |
+|---|---|---|---|
+| 0.1 ns (kept) | 3228 (506) | 11 898 | 43.2 s |
+| 0.15 ns | 2771 (557) | 10 673 | 36.5 s |
+| 0.2 ns | 2627 (623) | 10 772 | 38.9 s |
+| none | 2389 (726) | 11 905 | 41.4 s |
+
+Without the ceiling the steps between edges grow, but Newton then fails more often at the edges and the
+iterations stay the same. A 0.15 ns ceiling saves 15 %, and a 0.2 ns ceiling is the setting on which two of six
+ff_hot decks stopped, so the ceiling stays at 0.1 ns. The cost is set by the number of PSP instances and by the
+edges of the half-cycle, about 3.5 ms an iteration and 4000 iterations a period. Reaching 50 s a microsecond would
+take a quarter of either, and the logic alone holds 94 of the 273 instances as kit cells, which the finished logic
+keeps. This stays open in `signoff/pending`.
+
+The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
+Whole circuit): `reg` 0.8 us with no first run, `step` 2.3 us, `line` two runs of 0.8 us, `stress` 0.45 us.
 
 From the `.ci/run` of commit 854ac2e in a clean clone (ngspice's analysis time, one thread each, eight runs at a
 time on 8 cores, 3699 s of wall time for the whole CI run):
