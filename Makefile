@@ -39,3 +39,8 @@ cases:
 
 clean:
 	rm -rf build spec
+
+# Run every block bench once at the crossing corners, outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) crossings/run.py
