@@ -10,11 +10,11 @@ vhalf half 0 {vdd/2}
 iib vdd ib 10u
 rib vdd ib 10Meg
 
-* Ramp the terminal from 60 mV below vout to 60 mV above and back, at 0.05 mV/ns
+* Ramp the terminal from 150 mV below vout to 150 mV above and back, at 0.05 mV/ns
 * Near its trip the comparator takes about 2.5 ns, in which the input moves 0.12 mV, so the figures are the
 * static trip. At twice this slope each trip moved by 0.2 to 0.3 mV (tt). The 200 ns holds let vg and the
 * limiter settle before each ramp.
-vinp inpsrc 0 pwl(0 2.44 200n 2.44 2600n 2.56 2800n 2.56 5200n 2.44 5400n 2.44)
+vinp inpsrc 0 pwl(0 2.35 200n 2.35 6200n 2.65 6400n 2.65 12400n 2.35 12600n 2.35)
 rinp inpsrc inp 1
 vinn inn 0 2.5
 
@@ -25,7 +25,7 @@ xload nout out 0 vdd 0 sg13g2_nor2_1
 
 .control
 save v(half) v(inp) v(inn) v(out)
-tran 0.5n 5400n 0 2n
+tran 0.5n 12600n 0 2n
 
 * Take inp - inn where out crosses half the supply
 meas tran inp_rise find v(inp) when v(out)=v(half) rise=1
