@@ -362,3 +362,69 @@ time on 8 cores, 3699 s of wall time for the whole CI run):
 | stress | 0.6 us, and a 0.3 us first run at 10 mA | 77 to 131 s | 6 | 0 |
 
 The level search's operating point adds about 10 to 30 s to each run.
+
+## Corner crossings
+
+The specification's corners pair slow transistors with cold, high-value passives and fast transistors with hot,
+low-value passives at the high supply. The ranges also allow the other pairings, so every block bench is run once
+at five crossings of them. These runs are not part of CI, and their rows repeat the block budgets of
+`signoff/ocarectifier.toml`. You start them with `make crossings`, which runs `crossings/run.py` on
+`crossings/ocarectifier.toml` (two simulations at a time, about 7 minutes) and writes `build/crossings/table.md`.
+The target fails when a bench crashes or a row gets no figure. A missed budget is reported in the table and does
+not fail the target.
+
+| Corner | MOS | VDD (V) | Temperature (C) | Resistors, capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -40 | wcs |
+| ff_hot_low | ff | 1.08 | 125 | bcs |
+| ff_wcs | ff | 1.32 | 125 | wcs |
+| ss_bcs | ss | 1.08 | -40 | bcs |
+| ss_hot | ss | 1.08 | 125 | wcs |
+
+The figures below are from the schematic netlists, in the run of `make crossings` of commit 598ce37 on
+2026-12-21, without mismatch. Each cell gives the worst figure of the row at that corner. `stage_off` runs at
+3.4 V amplitude, and the sawtooth rows take the worse of the 13.8 ns and 17.4 ns windows.
+
+| Bench | Figure | Budget | ss_cold | ff_hot_low | ff_wcs | ss_bcs | ss_hot |
+|---|---|---|---|---|---|---|---|
+| erramp_ac | phase margin (deg) | at least 45 | 63.9 | 78.0 | 74.4 | 74.8 | 69.9 |
+| bias_ac | phase margin (deg) | at least 45 | 80.2 | 80.3 | 80.5 | 80.0 | 87.4 |
+| bias_start | start-up (us) | at most 10 | 2.37 | 1.11 | 1.19 | 1.67 | 1.72 |
+| ctrl_gating | shortest pulse (ns) | at least 1.5 | 3.43 | 1.95 | 2.45 | 2.58 | 3.11 |
+| ctrl_gating | gate in a skipped half-cycle (mV) | at most 100 | 0.21 | 0.17 | 0.25 | 0.31 | 0.18 |
+| driver | d_on (ns) | at most 2.5 | 1.23 | 0.99 | 0.79 | 1.24 | 1.48 |
+| driver | d_off (ns) | at most 2.5 | 1.76 | 1.49 | 1.34 | 1.70 | 2.17 |
+| stage_off | current into VOUT (uA) | -20 to 20 | 0.0006 | 0.38 | 0.51 | 0.0013 | 0.11 |
+| clkrec_delay | rise (ns) | at most 1.5 | 1.37 | 0.67 | 0.58 | 1.36 | 1.12 |
+| clkrec_delay | fall (ns) | at most 1.5 | 1.40 | 0.89 | 0.83 | 1.38 | 1.24 |
+| clkrec_trip | trip less VOUT, rising (mV) | -15 to 15 | +0.9 | -3.7 | -4.5 | +0.9 | -1.0 |
+| clkrec_trip | trip less VOUT, falling (mV) | -15 to 15 | -0.6 | -4.6 | -5.4 | -0.6 | -2.2 |
+| pwmcmp_delay | fall (ns) | at most 1.5 | 1.20 | 1.07 | 1.29 | 1.18 | 1.04 |
+| sawtooth_trim | ramp end less vtop (mV) | -20 to 20 | +3.8 | +7.2 | -3.2 | -7.5 | +4.4 |
+| sawtooth_trim | half-cycles to settle | at most 30 | 17 | 30 | **32, missed** | **49, missed** | 12 |
+
+Every block works at every crossing. The only misses are in the trim's settling with the 17.4 ns window, and
+they were not mended in this round.
+
+- **ff_wcs, 32 half-cycles.** The trim reaches the band in 21 half-cycles. Then the latch decides down twice
+  while the ramp ends 4 to 9 mV below vtop, so the 32nd ramp ends 20.1 mV low.
+- **ss_bcs, 49 half-cycles.** The trim reaches the band in 8 half-cycles, but each pump step of 5.3 mV moves the
+  ramp end by 24 mV here, against 10 to 20 mV at ff_wcs and ff_hot, because the low rppd and cap_cmim values and
+  the cold pair raise the gain from vctl to the ramp end. The ramp then alternates between about 5 mV above and
+  19 mV below vtop, and the 49th ramp ends 20.6 mV low.
+
+A smaller ramp mirror was tried to bring the settled vctl nearer the 0.5 V start (xmrc at 1.6 um against the
+2 um diode, 0.8:1). It met 30 half-cycles at tt, ss_cold and ff_hot for both windows (worst 25, at ff_hot with
+17.4 ns, against 32 now), and ff_wcs and ff_hot_low dropped to 11 and 24, with the ramp end within 8.4 mV of vtop.
+ss_bcs still took 32 half-cycles, and with a 10 ns window at ss_cold the trim had not arrived after 50 half-cycles
+(-41 mV, against 33 half-cycles now). The change only moves the miss from long windows to short ones, so it was
+not kept. These runs were made with `signoff sim` on a copy of commit 598ce37 with that one change. A bang-bang
+trim can reach a settled vctl from 0.32 to 0.62 V (20 ns at ff_hot, 10 ns at ss_cold) from 0.5 V in 30 half-cycles
+only with steps of about 7 mV, which would widen the ss_bcs ripple to about 32 mV. A step that is halved after the
+first reversal would serve both.
+
+While these variants were tried, the `sawtooth_trim` deck stopped with "timestep too small" in three of them:
+xmrc at 1.5 um (tt, 13.8 ns, at 1.01 us), xmrd at 2.6 um (tt, 13.8 ns, at 0.16 us) and xmrc at 1.4 um (ff_wcs,
+17.4 ns, at 1.64 us). The second met NaN at the operating point. The second and third ran to their end with a
+0.2 ns step ceiling on the deck's `tran`. The committed sawtooth has not stopped in any run so far, but the bench
+needs that ceiling before the sawtooth is changed again.
