@@ -406,7 +406,7 @@ The figures below are from the schematic netlists, in the run of `make crossings
 Every block works at every crossing. The only misses are in the trim's settling with the 17.4 ns window, and
 they were not mended in this round.
 
-- **ff_wcs, 32 half-cycles.** The trim reaches the band in 21 half-cycles. Then the latch decides down twice
+- **ff_wcs, 32 half-cycles.** The trim reaches the band in 20 half-cycles. Then the latch decides down twice
   while the ramp ends 4 to 9 mV below vtop, so the 32nd ramp ends 20.1 mV low.
 - **ss_bcs, 49 half-cycles.** The trim reaches the band in 8 half-cycles, but each pump step of 5.3 mV moves the
   ramp end by 24 mV here, against 10 to 20 mV at ff_wcs and ff_hot, because the low rppd and cap_cmim values and
