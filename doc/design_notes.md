@@ -213,8 +213,13 @@ I Rp above vout.
 - **Terminal power over budget.** Each comparator draws 108 uW from the terminal and vout at 3.3 V and tt, against
   a 0.2 mW share for both comparators and the divider. A 40 uA limit brought it to 73 to 90 uW but made the shallow
   rise 1.8 ns at ss_cold, so the 60 uA limit stays for now.
-- **Trip at 0 mV at ss_cold.** Mismatch, not yet simulated at block level, can move it above vout and end a
-  conduction early with a false fall.
+- **Trip against vout under mismatch.** `clkrec_trip` ramps the terminal through vout at 0.05 mV/ns and reads
+  the static trip, with 8 mismatch samples at every corner (schematic, `signoff sim` of 2026-12-21 at commit
+  598ce37). The trip lies within -8.8 to +6.9 mV of vout, 3.1 to 3.2 mV sigma, against the rows' 15 mV bound (the
+  ss_cold slack of the delay rows at 0.15 V/ns). Mismatch of one device group at a time gives 2.7 mV sigma from
+  the reference diode xmref, 1.2 mV from xminput and 1.3 mV from the lv mirrors. At ss_cold with 8 samples the
+  20 mV-overdrive fall delay of `clkrec_delay` reaches 1.56 ns in sample 2, because the offset takes part of the
+  overdrive. The delay rows are nominal only, and on a sine input the delays stay at 0.77 to 0.93 ns.
 
 ## PWM comparator
 
