@@ -22,14 +22,14 @@ option numdgt=9
 let vea_heavy = vea_low
 alterparam amp = 3.0
 .include level.inc
-tran 1n 0.8u 0.3u 0.1n
+tran 1n 0.65u 0.2u 0.1n
 wrdata line_low.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
 + v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 
 let vea_heavy = vea_high
 alterparam amp = 3.4
 .include level.inc
-tran 1n 0.8u 0.3u 0.1n
+tran 1n 0.65u 0.2u 0.1n
 wrdata line_high.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
 + v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 rusage totiter traniter trantime

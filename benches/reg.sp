@@ -14,7 +14,7 @@ iload load 0 {iload}
 + v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 0.8u 0.3u 0.1n
+tran 1n 0.65u 0.2u 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -13,7 +13,7 @@ iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
 .save v(xdut.pwm) v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 2.3u 0 0.1n
+tran 1n 1.9u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

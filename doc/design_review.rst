@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete
 cases through it by hand and reported only faults that they could show. A second reading of the revised plan
-found R9 and no serious fault. The first circuit was then reviewed by running it (R10 to R17), and a second
-reading of the plan gave three more cases (R18 to R20). The table keeps each finding, the fix that the plan now carries, and the bench
-or test that covers it. A cover marked *not built yet* is listed in ``signoff/pending``.
+found R9 and no serious fault. The first circuit was then reviewed by running it (R10 to R17), a second
+reading of the plan gave three more cases (R18 to R20), and the repairs brought two more (R21, R22). The table
+keeps each finding, the fix that the plan now carries, and the bench or test that covers it. A cover marked *not built yet* is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +79,12 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
      - At 40 uA the loop only adds charge, so a run seeded at 2.500 V reads 2.4997 V after 8 us even when an OTA
        offset has moved the true level to 2.475 V and no packet ever comes.
      - moderate
-     - Every whole-circuit run first finds its own level in the same deck: a DC sweep of vout with the loop open
-       gives the VOUT at which this circuit's error amplifier balances, and the vea at which pwm stops passing a
-       packet. A 40 uA run starts 0.1 mV below that level with vea at that threshold. ``reg`` fails as unsettled
-       unless its mean VOUT lies within 3 mV of the VOUT at which the integrator stops drifting, and fails when vea
-       stays more than 20 mV below the ramp base (on its bottom rail). A window with no packet is no failure.
+     - Every whole-circuit run first finds its own level in the same deck: a bench servo holds vout at a set
+       offset plus vea, and its operating point gives the VOUT at which this circuit's error amplifier balances.
+       At 40 uA a DC sweep of that offset takes vea through the PWM comparator's trip with the ramp at its base,
+       and the run starts at the level with vea 0.5 mV above the trip. ``reg`` fails as unsettled unless its mean
+       VOUT lies within 3 mV of the VOUT at which the integrator stops drifting, and fails when vea stays more than
+       20 mV below the ramp base (on its bottom rail). A window with no packet is no failure.
      - ``tests/test_measure.py`` (``test_unsettled_integrator_fails``, ``test_low_settled_sample_passes``,
        ``test_vea_on_rail_fails``). The planted 8 mV offset fault is *not built yet*.
    * - R10
@@ -135,7 +136,9 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
      - A whole-circuit run cost about 200 s of CPU a microsecond of carrier, against 15 s in the plan.
      - serious
      - chgtol 1e-13 with KLU and the 0.1 ns ceiling takes 30 % fewer iterations at the same accuracy, and runs that
-       start at their own level are shorter. A run still costs 170 to 230 s a microsecond, so the row stays open.
+       start from a consistent operating point at their own level are shorter (``reg`` 0.65 us). The cost is set by
+       273 PSP instances at about 12.6 us an evaluation and about 1200 time points a carrier period, so a run
+       still costs 160 to 230 s a microsecond, and the item stays open.
      - ``cpu_s`` of every whole-circuit run, and the CPU table in doc/design_notes.md. Open in ``signoff/pending``.
    * - R17
      - ``make demo`` printed its figures and then failed on a missed row, and the pending list and this table
@@ -159,3 +162,20 @@ or test that covers it. A cover marked *not built yet* is listed in ``signoff/pe
      - serious
      - As R9.
      - As R9 and R11.
+   * - R21
+     - With vout, vea and the integrator node forced by initial conditions, the OTA's inner nodes were not
+       consistent and vea jumped 50 to 140 mV at t = 0. At 40 uA that fired packets until vea fell back, so ff_hot
+       mismatch sample 2 rose 3 mV without a counted packet and failed as unsettled, and at 10 mA each run needed a
+       0.3 us first run to find its vea.
+     - serious
+     - The servo stays on in every operating point, including the transient's own, and a PWL source cuts it 1 ps
+       after t = 0. The tank's inductor is preset to its steady-state current.
+     - ``reg`` at every corner and mismatch sample (sample 2 at ff_hot, 40 uA, now 0.3 mV from its rest level).
+   * - R22
+     - After the selectors became active diodes, vmax followed each terminal's peak, and the level shifter's
+       a_shift node was coupled 0.49 V below ground through the latch PMOS's gate when a_shift_n fell, so the latch
+       PMOS saw 3.69 to 3.79 V at 3.4 V and 10 mA against the 3.6 V limit.
+     - serious
+     - 54 fF of cap_cmim on a_shift and b_shift holds them near ground through the flip (3.45 V at tt, 3.51 V at
+       ff_hot, 3.55 V at ss_cold, 3.4 V and 10 mA).
+     - ``stress`` at 3.4 V and both loads, every corner.

@@ -260,11 +260,11 @@ steady-state current at t = 0.
   (`vea_trip_v`), and the transient starts at the level with vea 0.5 mV above that trip. The loop then fires one
   packet and dithers there, as it does when settled.
 
-Every run prints `level_v` and `vea_start_v`. `reg` runs 0.8 us and measures its last 0.5 us over whole carrier
+Every run prints `level_v` and `vea_start_v`. `reg` runs 0.65 us and measures its last 0.45 us over whole carrier
 periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of the VOUT at which the integrator
 stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
 vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
-10 mA in 100 ns and runs to 2.3 us. It takes its band about the level of the 0.5 us before the step and fails if
+10 mA in 100 ns and runs to 1.9 us. It takes its band about the level of the 0.5 us before the step and fails if
 VOUT is not back within 25 mV of it at the end. `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at
 3.4 V, each from its own level, and both must pass `reg`'s settling checks. `stress` runs 0.45 us and keeps every
 node of the last two carrier periods. Output power is taken from the current out of the vout pin, so the energy
@@ -385,7 +385,7 @@ take a quarter of either, and the logic alone holds 94 of the 273 instances as k
 keeps. This stays open in `signoff/pending`.
 
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
-Whole circuit): `reg` 0.8 us with no first run, `step` 2.3 us, `line` two runs of 0.8 us, `stress` 0.45 us.
+Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
 
 From the `.ci/run` of commit 854ac2e in a clean clone (ngspice's analysis time, one thread each, eight runs at a
 time on 8 cores, 3699 s of wall time for the whole CI run):
