@@ -96,14 +96,4 @@ xdb2 b_drive b_shift_n vmax vmax sg13_hv_pmos w=24u l=0.4u ng=4 $ mirror of xda2
 xdb3 gate_b b_drive vss vss sg13_hv_nmos w=80u l=0.45u ng=8 $ mirror of xda3
 xdb4 gate_b b_drive vmax vmax sg13_hv_pmos w=240u l=0.4u ng=24 $ mirror of xda4
 
-* wire loads
-xcw_gate_a gate_a vss cparasitic c=200f $ estimated gate_a route across 2400u of fingers
-xcw_gate_b gate_b vss cparasitic c=200f $ estimated gate_b route
-xcw_vmax vmax vss cparasitic c=100f $ estimated vmax rail
-xcw_gsela gsela vss cparasitic c=50f $ estimated gsela route across 240u of fingers
-xcw_gselb gselb vss cparasitic c=50f $ estimated gselb route
-xcw_rfa rfa vss cparasitic c=200f $ estimated rfa bus
-xcw_rfb rfb vss cparasitic c=200f $ estimated rfb bus
-xcw_vout vout vss cparasitic c=200f $ estimated vout bus
-
 .ends power_stage
