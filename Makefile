@@ -1,9 +1,11 @@
 # ocarectifier
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup build test pytest signoff demo cases clean
+.PHONY: all setup build test pytest signoff demo cases clean layout pex plot
 
 all: build
 
@@ -24,7 +26,27 @@ pytest:
 signoff:
 	@status=0; for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || status=1; done; exit $$status
 
-test: build pytest signoff
+# Draw the power stage; PYTHON_EXE must have the klayout module
+layout: build/gds/power_stage.gds
+
+build/gds/power_stage.gds: layout/power_stage.py spice/power_stage.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/power_stage.py
+
+# Extract the power stage and merge each device's fingers into one instance
+pex: build/pex/power_stage.spice
+
+build/pex/power_stage.spice: build/gds/power_stage.gds layout/merge_fingers.py signoff/power_stage.toml
+	signoff extract -D merged= signoff/power_stage.toml power_stage
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/power_stage.spice $@
+
+# Picture of the power stage layout for the design notes
+plot: doc/power_stage_layout.png
+
+doc/power_stage_layout.png: build/gds/power_stage.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/power_stage.gds $@
+
+test: build pytest layout pex signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
 # A missed row still ends signoff sim with an error, so the demo judges only that the figures were printed.
