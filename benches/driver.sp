@@ -50,7 +50,12 @@ rpb pb inb 1k
 xbufa ga ina vddl 0 sg13g2_buf_4
 xbufb gb inb vddl 0 sg13g2_buf_4
 
-xdut rfa rfb vout vmax ga gb vddp 0 power_stage
+* pin ammeters, and a vmax rail that only the second run connects
+vpinout vout vout_pin 0
+xdut rfa rfb vout_pin vmax ga gb vddp 0 power_stage
+vrail rail 0 {amp}
+vpinmax rail rail_pin 0
+rrail rail_pin vmax 1e12
 
 * gate reference levels
 bhalf half 0 v=0.5*v(vmax)
@@ -58,12 +63,11 @@ blow low 0 v=0.1*v(vmax)
 bhigh high 0 v=0.9*v(vmax)
 
 .save v(rfa) v(rfb) v(vout) v(vmax) v(vddp) v(ga) v(gb) v(xdut.gate_a) v(xdut.gate_b) v(half) v(low) v(high) i(vdd)
-.save @n.xdut.xla3.nsg13_hv_pmos[ids] @n.xdut.xla4.nsg13_hv_pmos[ids] @n.xdut.xda2.nsg13_hv_pmos[ids] @n.xdut.xda4.nsg13_hv_pmos[ids]
-.save @n.xdut.xlb3.nsg13_hv_pmos[ids] @n.xdut.xlb4.nsg13_hv_pmos[ids] @n.xdut.xdb2.nsg13_hv_pmos[ids] @n.xdut.xdb4.nsg13_hv_pmos[ids]
-.save @n.xdut.xpb.nsg13_hv_pmos[ids]
+.save i(vpinout) i(vpinmax)
 
 .control
 tran 20p 442.5n
+set free = $curplot
 let per = 1/13.56e6
 let t3 = 3*per
 let t5 = 5*per
@@ -122,19 +126,6 @@ meas tran idd_avg avg i(vdd) from=$&t3 to=$&t5
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
-* current drawn from vmax by the level shifters and drivers
-let iload = @n.xdut.xla3.nsg13_hv_pmos[ids] + @n.xdut.xla4.nsg13_hv_pmos[ids] + @n.xdut.xda2.nsg13_hv_pmos[ids] + @n.xdut.xda4.nsg13_hv_pmos[ids]
-let iload = iload + @n.xdut.xlb3.nsg13_hv_pmos[ids] + @n.xdut.xlb4.nsg13_hv_pmos[ids] + @n.xdut.xdb2.nsg13_hv_pmos[ids] + @n.xdut.xdb4.nsg13_hv_pmos[ids]
-meas tran iload_avg avg iload from=$&t3 to=$&t5
-let ivmax_ua = iload_avg*1e6
-echo "ivmax_ua = $&ivmax_ua"
-
-* off pfet b during its skipped half-cycle
-let ioff = @n.xdut.xpb.nsg13_hv_pmos[ids]
-meas tran ioff_max max ioff from=$&t5h to=$&t6
-let off_peak_ma = ioff_max*1e3
-echo "off_peak_ma = $&off_peak_ma"
-
 * selector lag behind the highest terminal
 let top = v(vout)
 let top = (v(rfa) gt top)*v(rfa) + (v(rfa) le top)*top
@@ -161,6 +152,41 @@ if p4 > vpair_max_v
   let vpair_max_v = p4
 end
 echo "vpair_max_v = $&vpair_max_v"
+
+* Rerun with the vmax pin held 50 mV above the highest vmax of the first run, so that the selectors stay off and
+* the rail's ammeter carries what the level shifters and drivers draw. The reference's static current is taken
+* from a quiet stretch of period 3 and subtracted.
+let rail_v = p4 + 0.05
+alter vrail dc = $&rail_v
+alter rrail = 1m
+tran 20p 442.5n
+set held = $curplot
+let per = 1/13.56e6
+let t3 = 3*per
+let t5 = 5*per
+let quiet_from = 3*per + per/2 - 3n
+let quiet_to = 3*per + per/2 + 1n
+meas tran idle_avg avg i(vpinmax) from=$&quiet_from to=$&quiet_to
+meas tran irail_avg avg i(vpinmax) from=$&t3 to=$&t5
+let ivmax_ua = (irail_avg - idle_avg)*1e6
+echo "ivmax_ua = $&ivmax_ua"
+
+* Off pfet b during its skipped half-cycle: the current out of the vout pin in the first run less that in the second,
+* whose held rail keeps both PFETs off, so that the displacement current of rfb's swing cancels. The current that
+* the rise of vmax near the terminal's peak couples through the PFETs' gate-drain capacitance does not cancel, so
+* the figure bounds the off PFET's current from above.
+linearize i(vpinout)
+set held_even = $curplot
+setplot $free
+linearize i(vpinout)
+set free_even = $curplot
+let ioff = {$held_even}.i(vpinout) - {$free_even}.i(vpinout)
+let per = 1/13.56e6
+let t5h = 5*per + per/2
+let t6 = 6*per
+meas tran ioff_max max ioff from=$&t5h to=$&t6
+let off_peak_ma = ioff_max*1e3
+echo "off_peak_ma = $&off_peak_ma"
 rusage totaltime
 .endc
 
