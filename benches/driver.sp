@@ -153,10 +153,11 @@ if p4 > vpair_max_v
 end
 echo "vpair_max_v = $&vpair_max_v"
 
-* Rerun with the vmax pin held 50 mV above the highest vmax of the first run, so that the selectors stay off and
+* Rerun with the vmax pin held 50 mV above the highest terminal of the first run, so that the selectors stay off and
 * the rail's ammeter carries what the level shifters and drivers draw. The reference's static current is taken
 * from a quiet stretch of period 3 and subtracted.
-let rail_v = p4 + 0.05
+meas tran top_max max top from=$&t3 to=$&t6
+let rail_v = top_max + 0.05
 alter vrail dc = $&rail_v
 alter rrail = 1m
 tran 20p 442.5n
