@@ -159,7 +159,7 @@ echo "vpair_max_v = $&vpair_max_v"
 meas tran top_max max top from=$&t3 to=$&t6
 let rail_v = top_max + 0.05
 alter vrail dc = $&rail_v
-alter rrail = 1m
+alter rrail = 1
 tran 20p 442.5n
 set held = $curplot
 let per = 1/13.56e6

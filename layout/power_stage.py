@@ -294,8 +294,8 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
             row_canvas.box("NWell", -1.0, -3.0, end + 1.0, tallest + 0.8)
         placed.append((row_cell, pins, tallest, end))
 
-    # Trunks start right of the widest row of transistors. The resistor may reach under them, since it uses no Metal4.
-    width = max(end for (_, _, _, end), (names, _) in zip(placed, rows) if devices[names[0]]["model"] != "rhigh")
+    # channels
+    width = max(end for *_, end in placed)
     net_rows = {}
     for index, (_, pins, _, _) in enumerate(placed):
         for _, _, net in pins:
@@ -306,11 +306,9 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
     for net in trunk_nets:
         wide = 2.0 if net in HEAVY else 0.6
         trunks[net] = (x, x + wide)
-        x += wide + (0.8 if net in trunk_order else 2.0)
+        x += wide + 0.8
     right = x
 
-    # channels, each trunk only as long as its tracks and capacitors need unless it leaves the block
-    span = {}
     rows_top = base
     for row_cell, pins, tallest, end in placed:
         canvas.cell.insert(pya.CellInstArray(row_cell.cell_index(), pya.Trans(0, False, 0, nm(base))))
@@ -321,16 +319,14 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
             xs = [px for px, _, pin_net in pins if pin_net == net]
             x1, x2 = min(xs) - 0.2, max(xs) + 0.2
             if net in trunks:
-                x1, x2 = min(x1, trunks[net][0]), max(x2, trunks[net][1])
+                x2 = trunks[net][1]
                 canvas.cuts(2, trunks[net][0], y, trunks[net][1], y + height)
-                low, high = span.get(net, (y, y + height))
-                span[net] = (min(low, y), max(high, y + height))
             canvas.box("Metal3", x1, y, x2, y + height)
             for px, start, pin_net in pins:
                 if pin_net == net:
                     canvas.box("Metal2", px - 0.145, base + start, px + 0.145, y + height)
                     canvas.cuts(1, px - 0.145, y, px + 0.145, y + height)
-            y += height + 0.6
+            y += height + 0.3
         base = y + 4.0
         rows_top = y
 
@@ -357,14 +353,10 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
         canvas.box("Metal5", tab - 0.5, island, tab + 0.5, island + 1.0)
         canvas.cuts(3, lo[0], island, lo[1], island + 1.0)
         canvas.box("TopVia1", tab - 0.21, island + 0.29, tab + 0.21, island + 0.71)
-        for net, low, high in ((bottom_net, middle - 1.5, middle + 1.5), (top_net, island, island + 1.0)):
-            was = span.get(net, (low, high))
-            span[net] = (min(was[0], low), max(was[1], high))
         y = island + 4.0
 
     for net, (x1, x2) in trunks.items():
-        low, high = (bottom, top) if net in trunk_order else (span[net][0] - 0.3, span[net][1] + 0.3)
-        canvas.box("Metal4", x1, low, x2, high)
+        canvas.box("Metal4", x1, bottom, x2, top)
     return cell, trunks, right, y
 
 
@@ -415,22 +407,20 @@ def main():
             canvas.cuts(4, x1, max(y1, bus[0]), x2, min(y2, bus[1]), inset_x=0.1, inset_y=0.42)
 
     print("power_stage: drawing the side blocks")
-    # Rows from the bottom. The selector's comparator and inverters sit at the trunk end of their rows, and their
-    # two rows are neighbours, because the wiring of cmpa and sela1 slows the comparator's turn-off.
     side_a_rows = [
+        (["xmrefn", "xmcna", "xmsa1n", "xmsa2n", "xmsa3n", "xla1", "xla2", "xda1", "xda3"], "vss"),
         (["xia1", "xia3"], "vss"),
         (["xia2", "xia4"], "vdd"),
-        (["xla1", "xla2", "xda1", "xda3", "xmrefn", "xmcna", "xmsa1n", "xmsa2n", "xmsa3n"], "vss"),
-        (["xla3", "xla4", "xda2", "xmref", "xmcpa", "xmsa1p", "xmsa2p", "xmsa3p"], "vmax"),
-        (["xda4", "xss", "xsa"], "vmax"),
+        (["xmref", "xmcpa", "xmsa1p", "xmsa2p", "xmsa3p", "xla3", "xla4", "xda2"], "vmax"),
+        (["xss", "xsa", "xda4"], "vmax"),
         (["xrref"], None),
     ]
     side_b_rows = [
+        (["xmcnb", "xmsb1n", "xmsb2n", "xmsb3n", "xlb1", "xlb2", "xdb1", "xdb3"], "vss"),
         (["xib1", "xib3"], "vss"),
         (["xib2", "xib4"], "vdd"),
-        (["xlb1", "xlb2", "xdb1", "xdb3", "xmcnb", "xmsb1n", "xmsb2n", "xmsb3n"], "vss"),
-        (["xlb3", "xlb4", "xdb2", "xmcpb", "xmsb1p", "xmsb2p", "xmsb3p"], "vmax"),
-        (["xdb4", "xsb"], "vmax"),
+        (["xmcpb", "xmsb1p", "xmsb2p", "xmsb3p", "xlb3", "xlb4", "xdb2"], "vmax"),
+        (["xsb", "xdb4"], "vmax"),
     ]
     order_a = ["ga", "vdd", "nref", "nbias", "vout", "vss", "rfa", "vmax", "gate_a"]
     order_b = ["gb", "vdd", "nref", "nbias", "vss", "rfb", "vmax", "gate_b"]
@@ -497,9 +487,8 @@ def main():
     cap = library.get("cmim", w=devices[decoupling[0]]["w"], l=devices[decoupling[0]]["l"])
     size = microns(devices[decoupling[0]]["w"])
     pitch = size + 2.4
-    across = math.ceil(math.sqrt(len(decoupling)))
+    across = int((right - left) // pitch)
     start = (left + right) / 2 - (across * pitch - 1.2) / 2 + 0.6
-    canvas.box("TopMetal1", start - 0.6, vss_bus[0], start + across * pitch - 1.8, vss_bus[1])
     for index, _ in enumerate(decoupling):
         column, row = index % across, index // across
         x = start + column * pitch
@@ -534,8 +523,7 @@ def main():
     canvas.label("Metal5", "vdd", sum(trunk_a["vdd"]) / 2, sum(lines["vdd"]) / 2)
     canvas.label("Metal2", "gate_a", pfet["x0"] - 3.0, 82.0 + FINGER + 0.77)
     canvas.label("Metal2", "gate_b", pfet["xe"] + 3.0, 82.0 - 0.77)
-    box = top.dbbox()
-    return layout, (box.left, box.bottom, box.right, box.top)
+    return layout, (left, bank_bottom, right, block_top)
 
 
 def vmax_stack(canvas, x1, y1, x2, y2, low):

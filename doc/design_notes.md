@@ -362,3 +362,142 @@ time on 8 cores, 3699 s of wall time for the whole CI run):
 | stress | 0.6 us, and a 0.3 us first run at 10 mA | 77 to 131 s | 6 | 0 |
 
 The level search's operating point adds about 10 to 30 s to each run.
+
+## Power stage layout
+
+layout/power_stage.py draws the cell `power_stage` from the kit's PCells and writes build/gds/power_stage.gds
+(`make layout`). It reads each device's size and nets from spice/power_stage.spice, so you change a size in the
+schematic and redraw. `make pex` extracts the drawing and merges the fingers of each device, and
+signoff/power_stage.toml signs off that netlist. `make plot` redraws the picture below.
+
+![power stage layout](power_stage_layout.png)
+
+### Floor plan
+
+The cell is 290.6 um wide and 468.6 um tall, 0.136 mm2 (CELL.area_um2) against the budget of 0.15 mm2. From the
+bottom up it contains:
+
+- the vmax decoupling, 13 cap_cmim of 70 um by 70 um in rows of four, whose top plates are joined by TopMetal2
+- the vss bus
+- the NFET clamp pair
+- the rfb and rfa busses
+- the PFET active diodes
+- the vout bus, and above it the Metal5 lines that carry nref, nbias and vdd from one side to the other.
+
+Side A sits left of the arrays and side B, its mirror image, at the right. Each side holds its input buffers,
+level shifter, driver and vmax selector in rows of one device kind, from the bottom: the hv NMOS, the lv NMOS,
+the lv PMOS, the hv PMOS, the big hv PMOS and the resistor. A routing channel runs above each row, and Metal4
+trunks on the side facing the arrays join the channels. Side A also holds the reference (xmref, xrref, xmrefn, xcref) and the start-up device
+xss. The gate_a and gate_b trunks of the PFET array are joined to the drivers by one Metal4 jumper a row, and a
+TopMetal2 strap on each side joins the n-tap ring, the side's vmax trunk and the decoupling.
+
+### Unit and interleave
+
+Each power device is 240 fingers of 10 um in 4 rows of 60 two-finger units. A and B units alternate along a row,
+and each row starts with the side that the row below ended with. Neighbouring units share their outer diffusion,
+so a row is one strip in which the centre column of each unit is its own terminal:
+
+| Array | Outer columns | Centre of an A unit | Centre of a B unit | Gates of A | Gates of B |
+|---|---|---|---|---|---|
+| NFET clamp pair | vss | rfa | rfb | rfb | rfa |
+| PFET active diodes | vout | rfa | rfb | gate_a | gate_b |
+
+The two gates of an A unit are strapped in poly above the row to a Metal1 and Metal2 gate bus, those of a B unit
+below it. Every port is labelled on metal in the top cell, and so are gate_a and gate_b, which `driver` probes.
+
+### Wells and taps
+
+The PFET array sits in one n-well on vmax, with an ntap1 ring and an ntap1 row between its rows, so no P+ is more
+than 20 um from a tie (LU.a). The NFET array has the same ptap1 ring and rows on vss, strapped to the vss stripes.
+In the side blocks every row has its own tap along its bottom: vss under the NMOS rows, vmax under the hv PMOS
+rows and vdd under the lv PMOS row. ThickGateOx covers each hv array and each hv row whole. Note that ntap1 draws
+nBuLay under each tie.
+
+### Metal for the peak currents
+
+Each side passes pulses of about 140 mA for 3 ns every half-cycle, which is about 10 mA average and 28 mA rms.
+Inside a row each net has a Metal3 stripe 3.1 um wide. Over both arrays run 36 stripes of Metal4 with Metal5 on
+top, 2 um wide and 0.6 um apart, 12 for each net. The rfa and rfb stripes pass through both arrays and the gap
+between them, where TopMetal1 busses of 8 um join them, and the vss and vout stripes end in TopMetal1 busses of
+10 um. A net therefore has 48 um of thin metal across its stripes, which carries 0.2 mA/um average, 0.6 mA/um rms
+and 2.9 mA/um at the peak. These widths assume about 1 mA/um of average current in the thin metals at 125 C. The
+kit's electromigration tables were not checked, no sign-off check covers current density, and the extraction is
+of capacitance only, so the resistance of the busses is not in any simulated figure.
+
+### Sign-off
+
+From `signoff run -j 2 signoff/power_stage.toml` on the layout that commit 249595f draws, with the netlist of
+`make pex`:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and its maximal rules | no violation |
+| LVS, Magic and netgen | match: 49 MOS, 1 rhigh, 16 cap_cmim |
+| pex | 6909 fF of wiring capacitance (CELL.wiring_fF) |
+| stage_off_current, extracted, tt / ss_cold / ff_hot | -0.101 / -0.051 / +1.52 uA (limit -20 to 20 uA) |
+| fault swapped_gate_straps | caught by LVS |
+| verdict | SIGNOFF PASS |
+
+### Extracted capacitance
+
+Wiring capacitance of the main nets in Magic's extraction (build/extracted/power_stage.spice, the sum of every
+capacitor on the net), against the wire loads that the schematic carried before the layout existed:
+
+| Net | Estimate in the schematic (fF) | Extracted (fF) |
+|---|---|---|
+| gate_a, gate_b | 200 | 570, 557 |
+| vmax | 100 | 1207 |
+| gsela, gselb | 50 | 122, 105 |
+| rfa, rfb | 200 | 2734, 2614 |
+| vout | 200 | 1558 |
+
+The gate nets carry 2.8 times the estimate, half of it to vmax from the n-tap rows that run beside the gate
+busses. Against the PFET gate of about 7 pF this is 8 %. rfa and rfb gain 2.7 pF each, most of it to vss, vout
+and each other across the stacked stripes, which is 1.4 % of the tank's 197 pF.
+
+### Simulated netlist
+
+Magic extracts each finger as a device, 1139 MOS instances. layout/merge_fingers.py merges parallel fingers of the
+same model, length and terminals into one instance, summing w, ng and the junction areas and perimeters, and
+keeps all 292 capacitors. The result has 49 MOS instances, as many as the schematic, and LVS matches it.
+`stage_off` at tt on both netlists:
+
+| Netlist | MOS instances | Iterations | CPU time of the transient (s) |
+|---|---|---|---|
+| schematic (`signoff sim signoff/power_stage.toml stage_off --corner tt --schematic`) | 49 | 60 129 | 37.5 |
+| merged extraction (`signoff sim signoff/power_stage.toml stage_off --corner tt`) | 49 | 57 662 | 45.1 |
+| merged extraction, in the sign-off run | 49 | 57 662 | 36.7 |
+
+The machine was shared with other runs, and the same extracted deck took from 25 s to 45 s in four runs. The
+iteration counts show that the extracted stage costs about what the schematic does.
+
+### Problems met
+
+- **Top plate over a vmax stack.** The first LVS found nref shorted to vmax. The TopMetal1 top plate of xcref
+  reached over the stack that joins the PFET n-tap ring to its TopMetal2 strap. Fix: the side blocks' capacitors
+  stay inside their block, and the side's vmax stack sits below the capacitors.
+- **Long taps.** A ptap1 or ntap1 of more than about 100 um draws its Metal1 30 nm from the edge of the tie, not
+  110 nm as a short one does, which left 0.16 um to the next gate bus (M1.b). Fix: the tap rows sit 0.1 um lower.
+- **Selector comparators slowed by their wiring.** The comparator runs on about 10 uA, and the schematic gave
+  cmpa and sela1 no wiring at all. In this drawing every trunk of a side block runs its full height, and cmpa
+  carries 62 fF and sela1 76 fF. In `stage_off` on the extraction at tt the selector never switches: cmpa rises to
+  0.73 V while rfa stands 0.14 V above vmax, against 1.71 V on the schematic. vmax is then held 0.137 V below
+  the peak instead of 0.116 V, and the stage loses 48 uW instead of 345 uW, because the selector gates no longer
+  switch. These node figures come from a copy of the `stage_off` deck with more probes, run on the netlists of the
+  two `signoff sim` runs above. The row passes, but `driver` fails on the extracted stage. A second drawing
+  (commit efa12ff) cut every trunk to the length its rows need and put the comparator at the trunk end of its
+  rows, which brought cmpa to 30 fF and sela1 to 34 fF. It met the driver delays but missed `stage_off` at
+  ff_hot, so the layout went back to the first drawing. `driver` (`signoff sim` with the stage's layout, rail
+  held 50 mV above the highest terminal) and `stage_off` on each:
+
+  | Figure | Schematic, tt | First drawing, tt | Second drawing, tt | Second drawing, ss_cold | Schematic, ss_cold |
+  |---|---|---|---|---|---|
+  | `driver` d_on (ns, at most 2.5) | 0.82 | 1.40 | 1.05 | 1.44 | 1.22 |
+  | `driver` d_off (ns, at most 2.5) | 1.33 | 2.67 | 1.65 | 2.50 | 1.75 |
+  | `driver` largest lag of vmax (V) | 0.40 | 1.06 | 1.06 | 1.07 | 0.45 |
+  | `driver` off_peak_ma, an upper bound (mA) | 0.107 | 30.1 | 3.8 | 28.8 | 0.104 |
+  | `stage_off` into vout, tt / ss_cold / ff_hot (uA) | 0.001 / 0.001 / 0.37 | -0.10 / -0.05 / 1.52 | -3.43 / -0.10 / 47.5 | | |
+
+  With xmsa1p and xmsb1p at 2 um on the second drawing, `stage_off` at ff_hot still gave 26.3 uA. The comparator
+  needs either far less wiring than rows and channels give, or a design that tolerates about 30 fF on cmpa and
+  sela1. This is open, and the whole circuit has not been run on the extracted stage.
