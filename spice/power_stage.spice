@@ -13,14 +13,14 @@ xpb vout gate_b rfb vmax sg13_hv_pmos w=2400u l=0.4u ng=240 $ mirror of xpa
 * vmax selectors
 * Each selector is an active diode from its terminal into vmax. A common-gate comparator holds the switch's gate
 * at vmax until its terminal stands above vmax, so no selector conducts into a terminal below vmax.
-xmref nref nref vmax vmax sg13_hv_pmos w=2u l=0.45u $ reference diode, matched to xmcpa and xmcpb
-xrref nref nbias vss rhigh w=0.5u l=55u $ about 150 kohm, 9 uA at tt, the only steady draw on vmax
-xmrefn nbias nbias vss vss sg13_hv_nmos w=2u l=0.45u $ mirror input for the comparator sinks
+xmref nref nref vmax vmax sg13_hv_pmos w=4u l=0.45u $ reference diode, matched to xmcpa and xmcpb
+xrref nref nbias vss rhigh w=0.5u l=27.5u $ about 75 kohm, 18 uA at tt, the only steady draw on vmax
+xmrefn nbias nbias vss vss sg13_hv_nmos w=4u l=0.45u $ mirror input for the comparator sinks
 xcref nref vmax cap_cmim w=26u l=26u $ 1 pF, nref follows vmax through the driver's turn-off step
 
 * side a selector
-xmcpa cmpa nref rfa vmax sg13_hv_pmos w=2u l=0.45u $ common-gate input, same as xmref
-xmcna cmpa nbias vss vss sg13_hv_nmos w=2.5u l=0.45u $ 1.25 times the reference, trips 34 to 50 mV above vmax
+xmcpa cmpa nref rfa vmax sg13_hv_pmos w=4u l=0.45u $ common-gate input, same as xmref; twice the first size, so cmpa slews through its wiring
+xmcna cmpa nbias vss vss sg13_hv_nmos w=5u l=0.45u $ 1.25 times the reference, trips 34 to 50 mV above vmax
 xmsa1n sela1 cmpa vss vss sg13_hv_nmos w=2u l=0.45u $ threshold near 1.15 V, trips early on a fast rise
 xmsa1p sela1 cmpa vmax vmax sg13_hv_pmos w=1u l=0.4u $ weak, keeps the load on cmpa low
 xmsa2n sela2 sela1 vss vss sg13_hv_nmos w=4u l=0.45u $ taper of about 4
@@ -30,8 +30,8 @@ xmsa3p gsela sela2 vmax vmax sg13_hv_pmos w=48u l=0.4u ng=4 $ 3x the NMOS, turns
 xsa vmax gsela rfa vmax sg13_hv_pmos w=240u l=0.4u ng=24 $ 21 ohm at Vgs -3.1 V, a 2 ns time constant with the 96 pF
 
 * side b selector
-xmcpb cmpb nref rfb vmax sg13_hv_pmos w=2u l=0.45u $ mirror of xmcpa
-xmcnb cmpb nbias vss vss sg13_hv_nmos w=2.5u l=0.45u $ mirror of xmcna
+xmcpb cmpb nref rfb vmax sg13_hv_pmos w=4u l=0.45u $ mirror of xmcpa
+xmcnb cmpb nbias vss vss sg13_hv_nmos w=5u l=0.45u $ mirror of xmcna
 xmsb1n selb1 cmpb vss vss sg13_hv_nmos w=2u l=0.45u $ mirror of xmsa1n
 xmsb1p selb1 cmpb vmax vmax sg13_hv_pmos w=1u l=0.4u $ mirror of xmsa1p
 xmsb2n selb2 selb1 vss vss sg13_hv_nmos w=4u l=0.45u $ mirror of xmsa2n
