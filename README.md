@@ -84,8 +84,11 @@ CI runs `.ci/run`, which installs the packages, runs `make test` and prints `sig
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, and the top level `ocarect.spice` that the benches include |
+| layout/ | the power stage's layout script (`make layout`), the merge of its extracted fingers (`make pex`) and its picture (`make plot`) |
 | benches/ | ngspice testbenches, one a bench of `signoff/ocarectifier.toml`; `rectifier.inc` and `level.inc` are the whole-circuit surroundings and the level search that every whole-circuit bench shares |
 | python/ocarect/ | measurements of the whole-circuit benches (efficiency, droop, settling, ripple, stress) |
 | tests/ | pytest tests of the measurements, on synthetic waveforms in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design notes and the design review |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn power stage), the locked limits and the open items |
+| crossings/ | block benches at the crossings of the specification's ranges, outside CI (`make crossings`) |
+| tests/faults/ | planted faults, each a patch that sign-off applies to a copy |
+| doc/ | design notes, the design review and the power stage's layout picture |
