@@ -1,5 +1,6 @@
 # Power stage layout
 
+import itertools
 import math
 import os
 import re
@@ -238,7 +239,7 @@ def device_pins(canvas, library, device, x):
         xc = x + 0.15 + j * pitch
         canvas.box("Metal1", xc - 0.145, 0.0, xc + 0.145, finger)
         canvas.cuts(0, xc - 0.145, 0.0, xc + 0.145, finger)
-        pins.append((xc, 0.0, source if j % 2 == 0 else drain))
+        pins.append((xc, 0.0, finger, source if j % 2 == 0 else drain))
 
     # gate strap and its pin right of the last column
     gx = x + 0.15 + ng * pitch + 0.55
@@ -246,7 +247,7 @@ def device_pins(canvas, library, device, x):
     canvas.box("Cont", gx - 0.08, finger + 0.33, gx + 0.08, finger + 0.49)
     canvas.box("Metal1", gx - 0.15, finger + 0.26, gx + 0.15, finger + 0.58)
     canvas.box("Via1", gx - 0.095, finger + 0.325, gx + 0.095, finger + 0.515)
-    pins.append((gx, finger + 0.275, gate))
+    pins.append((gx, finger + 0.275, finger + 0.58, gate))
     return pins, gx + 1.35, finger
 
 
@@ -257,11 +258,22 @@ def resistor_pins(canvas, library, device, x):
     for px, net in ((x - 0.28, device["nets"][0]), (x + length + 0.28, device["nets"][1])):
         canvas.box("Metal1", px - 0.145, 0.02, px + 0.145, 0.48)
         canvas.cuts(0, px - 0.145, 0.02, px + 0.145, 0.48)
-        pins.append((px, 0.02, net))
+        pins.append((px, 0.02, 0.48, net))
     return pins, x + length + 1.5, 0.5
 
 
-def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, top):
+def local_order(nets, below, above):
+    """Order the local tracks so that no riser from the row below passes a dropper from the row above."""
+    for order in itertools.permutations(nets):
+        level = {net: rank for rank, net in enumerate(order)}
+        if not any(net_b != net_a and abs(x_b - x_a) < 0.5 and level[net_b] > level[net_a]
+                   for x_b, *_, net_b in below if net_b in level
+                   for x_a, *_, net_a in above if net_a in level):
+            return list(order)
+    raise RuntimeError(f"no track order joins {', '.join(nets)} without crossing")
+
+
+def side_block(layout, library, name, devices, rows, caps, trunk_order, local, bottom, top):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     placed = []
@@ -287,20 +299,29 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
             row_canvas.place(library.get(tap, w=f"{end:.3f}u", l="1u"), 0.0, -2.0)
             row_canvas.box("Metal1", 0.08, -1.89, end - 0.08, -1.11)
             row_canvas.cuts(0, 0.855, -1.89, 1.145, -1.11)
-            pins.append((1.0, -1.89, tap_net))
+            pins.append((1.0, -1.89, -1.11, tap_net))
         if "_hv_" in model:
             row_canvas.box("ThickGateOx", -1.5, -3.5, end + 1.5, tallest + 0.9)
         if "pmos" in model:
             row_canvas.box("NWell", -1.0, -3.0, end + 1.0, tallest + 0.8)
         placed.append((row_cell, pins, tallest, end))
 
-    # channels
-    width = max(end for *_, end in placed)
+    # Local nets join two neighbouring rows through the channel between them and get no trunk.
     net_rows = {}
     for index, (_, pins, _, _) in enumerate(placed):
-        for _, _, net in pins:
+        for *_, net in pins:
             net_rows.setdefault(net, set()).add(index)
-    trunk_nets = [net for net in net_rows if (len(net_rows[net]) > 1 or net in trunk_order) and net not in trunk_order]
+    local_row = {}
+    for net in local:
+        lower = min(net_rows[net])
+        if net_rows[net] != {lower, lower + 1} or net in trunk_order:
+            raise RuntimeError(f"{net} is not confined to two neighbouring rows")
+        local_row[net] = lower
+
+    # trunks
+    width = max(end for *_, end in placed)
+    trunk_nets = [net for net in net_rows
+                  if (len(net_rows[net]) > 1 or net in trunk_order) and net not in trunk_order and net not in local]
     trunk_nets += [net for net in trunk_order if net in net_rows or any(net in cap[1:3] for cap in caps)]
     trunks, x = {}, width + 1.5
     for net in trunk_nets:
@@ -309,26 +330,49 @@ def side_block(layout, library, name, devices, rows, caps, trunk_order, bottom, 
         x += wide + 0.8
     right = x
 
+    # channels, with the local tracks on top so that the row above reaches them directly
+    risers = []
     rows_top = base
-    for row_cell, pins, tallest, end in placed:
+    for index, (row_cell, pins, tallest, end) in enumerate(placed):
         canvas.cell.insert(pya.CellInstArray(row_cell.cell_index(), pya.Trans(0, False, 0, nm(base))))
-        nets = sorted({net for _, _, net in pins})
+        own = sorted({net for *_, net in pins if net not in local})
+        shared = sorted(net for net, lower in local_row.items() if lower == index)
+        above = placed[index + 1][1] if shared else []
+        shared = local_order(shared, pins, above)
         y = base + tallest + 1.3
-        for net in nets:
+        tracks = {}
+        for net in own + shared:
             height = 1.2 if net in HEAVY else 0.3
-            xs = [px for px, _, pin_net in pins if pin_net == net]
+            tracks[net] = y
+            xs = [px for px, *_, pin_net in pins + above if pin_net == net]
             x1, x2 = min(xs) - 0.2, max(xs) + 0.2
             if net in trunks:
                 x2 = trunks[net][1]
                 canvas.cuts(2, trunks[net][0], y, trunks[net][1], y + height)
             canvas.box("Metal3", x1, y, x2, y + height)
-            for px, start, pin_net in pins:
+            for px, start, _, pin_net in pins:
                 if pin_net == net:
-                    canvas.box("Metal2", px - 0.145, base + start, px + 0.145, y + height)
+                    risers.append((px, base + start, y + height, net))
                     canvas.cuts(1, px - 0.145, y, px + 0.145, y + height)
             y += height + 0.3
         base = y + 4.0
         rows_top = y
+
+        # Drop the local pins of the row above onto these tracks. A dropper that lands on a riser of its own net
+        # takes no via of its own, because overlapping cuts would merge into one too wide.
+        for px, _, stop, net in above:
+            if net in shared:
+                height = 1.2 if net in HEAVY else 0.3
+                risers.append((px, tracks[net], base + stop, net))
+                if not any(pin_net == net and abs(pin_x - px) < 0.5 for pin_x, *_, pin_net in pins):
+                    canvas.cuts(1, px - 0.145, tracks[net], px + 0.145, tracks[net] + height)
+
+    # Metal2 risers, checked for spacing to every other net
+    for number, (px, y1, y2, net) in enumerate(risers):
+        for other_x, other_y1, other_y2, other_net in risers[number + 1:]:
+            if other_net != net and abs(other_x - px) < 0.5 and other_y1 < y2 and y1 < other_y2:
+                raise RuntimeError(f"risers of {net} and {other_net} collide at x = {px:.2f}")
+        canvas.box("Metal2", px - 0.145, y1, px + 0.145, y2)
 
     # capacitors over the trunks, the top plate over its own trunk
     y = rows_top + 2.0
@@ -407,32 +451,44 @@ def main():
             canvas.cuts(4, x1, max(y1, bus[0]), x2, min(y2, bus[1]), inset_x=0.1, inset_y=0.42)
 
     print("power_stage: drawing the side blocks")
+    # Rows from the bottom. The level shifter and driver, and each selector's comparator, have an NMOS and a PMOS row
+    # next to each other, so that their inner nets (a_shift_n, a_drive, cmpa, sela1, sela2) join through the channel
+    # between the two rows and need no trunk.
     side_a_rows = [
-        (["xmrefn", "xmcna", "xmsa1n", "xmsa2n", "xmsa3n", "xla1", "xla2", "xda1", "xda3"], "vss"),
         (["xia1", "xia3"], "vss"),
         (["xia2", "xia4"], "vdd"),
-        (["xmref", "xmcpa", "xmsa1p", "xmsa2p", "xmsa3p", "xla3", "xla4", "xda2"], "vmax"),
-        (["xss", "xsa", "xda4"], "vmax"),
+        (["xla1", "xla2", "xda1", "xda3"], "vss"),
+        (["xla3", "xla4", "xda2", "xda4"], "vmax"),
+        (["xmrefn", "xmcna", "xmsa1n", "xmsa2n", "xmsa3n"], "vss"),
+        (["xmref", "xmcpa", "xmsa1p", "xmsa2p", "xmsa3p"], "vmax"),
+        (["xss", "xsa"], "vmax"),
         (["xrref"], None),
     ]
     side_b_rows = [
-        (["xmcnb", "xmsb1n", "xmsb2n", "xmsb3n", "xlb1", "xlb2", "xdb1", "xdb3"], "vss"),
         (["xib1", "xib3"], "vss"),
         (["xib2", "xib4"], "vdd"),
-        (["xmcpb", "xmsb1p", "xmsb2p", "xmsb3p", "xlb3", "xlb4", "xdb2"], "vmax"),
-        (["xsb", "xdb4"], "vmax"),
+        (["xlb1", "xlb2", "xdb1", "xdb3"], "vss"),
+        (["xlb3", "xlb4", "xdb2", "xdb4"], "vmax"),
+        (["xmcnb", "xmsb1n", "xmsb2n", "xmsb3n"], "vss"),
+        (["xmcpb", "xmsb1p", "xmsb2p", "xmsb3p"], "vmax"),
+        (["xsb"], "vmax"),
     ]
     order_a = ["ga", "vdd", "nref", "nbias", "vout", "vss", "rfa", "vmax", "gate_a"]
     order_b = ["gb", "vdd", "nref", "nbias", "vss", "rfb", "vmax", "gate_b"]
     lines = {"nref": (153.0, 154.0), "nbias": (155.5, 156.5), "vdd": (158.0, 159.0)}
     block_top = 160.0
+    # Side B, the shorter block, carries xcref, so that no capacitor of side A reaches the vout bus.
     side_a, trunks_a, _, caps_top_a = side_block(layout, library, "side_a", devices, side_a_rows,
-                                                 [("xcref", "nref", "vmax"), ("xca_shift", "a_shift", "vss")],
-                                                 order_a, vss_bus[0], block_top)
+                                                 [("xca_shift", "a_shift", "vss")],
+                                                 order_a, {"a_shift_n", "a_drive", "cmpa", "sela1", "sela2"}, vss_bus[0],
+                                                 block_top)
     side_b, trunks_b, _, caps_top_b = side_block(layout, library, "side_b", devices, side_b_rows,
-                                                 [("xcb_shift", "b_shift", "vss")], order_b, vss_bus[0], block_top)
-    if max(caps_top_a, caps_top_b) > block_top:
-        raise RuntimeError("the side blocks reach above the lines that join them")
+                                                 [("xcref", "nref", "vmax"), ("xcb_shift", "b_shift", "vss")],
+                                                 order_b, {"b_shift_n", "b_drive", "cmpb", "selb1", "selb2"}, vss_bus[0],
+                                                 block_top)
+    print(f"power_stage: side blocks reach {caps_top_a:.1f} um and {caps_top_b:.1f} um")
+    if caps_top_a - 2.0 > vout_bus[0] or caps_top_b - 2.0 > min(y1 for y1, _ in lines.values()):
+        raise RuntimeError("a capacitor of the side blocks reaches a bus or a line above it")
 
     # Place side A left of the arrays and side B mirrored at the right.
     shift_a = -60.0 - trunks_a["gate_a"][1]
@@ -487,8 +543,9 @@ def main():
     cap = library.get("cmim", w=devices[decoupling[0]]["w"], l=devices[decoupling[0]]["l"])
     size = microns(devices[decoupling[0]]["w"])
     pitch = size + 2.4
-    across = int((right - left) // pitch)
+    across = math.ceil(math.sqrt(len(decoupling)))
     start = (left + right) / 2 - (across * pitch - 1.2) / 2 + 0.6
+    canvas.box("TopMetal1", start - 0.6, vss_bus[0], start + across * pitch - 1.8, vss_bus[1])
     for index, _ in enumerate(decoupling):
         column, row = index % across, index // across
         x = start + column * pitch
@@ -523,7 +580,8 @@ def main():
     canvas.label("Metal5", "vdd", sum(trunk_a["vdd"]) / 2, sum(lines["vdd"]) / 2)
     canvas.label("Metal2", "gate_a", pfet["x0"] - 3.0, 82.0 + FINGER + 0.77)
     canvas.label("Metal2", "gate_b", pfet["xe"] + 3.0, 82.0 - 0.77)
-    return layout, (left, bank_bottom, right, block_top)
+    box = top.dbbox()
+    return layout, (box.left, box.bottom, box.right, box.top)
 
 
 def vmax_stack(canvas, x1, y1, x2, y2, low):
