@@ -470,14 +470,16 @@ needs that ceiling before the sawtooth is changed again.
 layout/power_stage.py draws the cell `power_stage` from the kit's PCells and writes build/gds/power_stage.gds
 (`make layout`). It reads each device's size and nets from spice/power_stage.spice, so you change a size in the
 schematic and redraw. `make pex` extracts the drawing and merges the fingers of each device, and
-signoff/power_stage.toml signs off that netlist. `make plot` redraws the picture below.
+signoff/power_stage.toml signs off that netlist. signoff/ocarectifier.toml lists the same netlist for
+power_stage, so the benches of the models configuration simulate the drawn stage. `make plot` redraws the picture
+below.
 
 ![power stage layout](power_stage_layout.png)
 
 ### Floor plan
 
-The cell is 290.6 um wide and 468.6 um tall, 0.136 mm2 (CELL.area_um2) against the budget of 0.15 mm2. From the
-bottom up it contains:
+The cell is 288.4 um wide and 467.4 um tall, 0.135 mm2 (CELL.area_um2 is 134 798 um2) against the budget of
+0.15 mm2. From the bottom up it contains:
 
 - the vmax decoupling, 13 cap_cmim of 70 um by 70 um in rows of four, whose top plates are joined by TopMetal2
 - the vss bus
@@ -487,11 +489,32 @@ bottom up it contains:
 - the vout bus, and above it the Metal5 lines that carry nref, nbias and vdd from one side to the other.
 
 Side A sits left of the arrays and side B, its mirror image, at the right. Each side holds its input buffers,
-level shifter, driver and vmax selector in rows of one device kind, from the bottom: the hv NMOS, the lv NMOS,
-the lv PMOS, the hv PMOS, the big hv PMOS and the resistor. A routing channel runs above each row, and Metal4
-trunks on the side facing the arrays join the channels. Side A also holds the reference (xmref, xrref, xmrefn, xcref) and the start-up device
-xss. The gate_a and gate_b trunks of the PFET array are joined to the drivers by one Metal4 jumper a row, and a
-TopMetal2 strap on each side joins the n-tap ring, the side's vmax trunk and the decoupling.
+level shifter, driver and vmax selector in rows of one device kind, from the bottom up:
+
+| Row | Side A | Side B | Tap |
+|---|---|---|---|
+| lv NMOS | xia1, xia3 | xib1, xib3 | vss |
+| lv PMOS | xia2, xia4 | xib2, xib4 | vdd |
+| hv NMOS of the shifter and driver | xla1, xla2, xda1, xda3 | xlb1, xlb2, xdb1, xdb3 | vss |
+| hv PMOS of the shifter and driver | xla3, xla4, xda2, xda4 | xlb3, xlb4, xdb2, xdb4 | vmax |
+| hv NMOS of the comparator | xmrefn, xmcna, xmsa1n, xmsa2n, xmsa3n | xmcnb, xmsb1n, xmsb2n, xmsb3n | vss |
+| hv PMOS of the comparator | xmref, xmcpa, xmsa1p, xmsa2p, xmsa3p | xmcpb, xmsb1p, xmsb2p, xmsb3p | vmax |
+| hv PMOS switches | xss, xsa | xsb | vmax |
+| resistor | xrref | | none |
+
+A routing channel runs above each row with one Metal3 track for each net of the row. A net that joins rows
+further apart, or leaves the block, has a Metal4 trunk on the side facing the arrays, and every trunk runs the
+block's full height. The inner nets of the shifter and driver (a_shift_n, a_drive) and of the comparator (cmpa,
+sela1, sela2) have pins only in an NMOS row and the PMOS row right above it, so they get no trunk. Their tracks lie
+at the top of the NMOS row's channel. The NMOS pins rise to them on Metal2 and the PMOS pins drop to them through
+the gap between the rows. The comparator's NMOS and PMOS devices stand in the same columns, so that each of its
+joins is nearly one straight Metal2 line. The script orders the local tracks so that no riser crosses a dropper of
+another net, and it stops with an error if two Metal2 risers of different nets come closer than 0.21 um.
+
+The reference (xmref, xmrefn, xrref) and the start-up device xss are on side A. Its capacitor xcref sits above
+the rows of side B, which is the shorter block, because on side A it would reach the vout bus. The gate_a and
+gate_b trunks of the PFET array are joined to the drivers by one Metal4 jumper a row, and a TopMetal2 strap on
+each side joins the n-tap ring, the side's vmax trunk and the decoupling.
 
 ### Unit and interleave
 
@@ -528,41 +551,78 @@ of capacitance only, so the resistance of the busses is not in any simulated fig
 
 ### Sign-off
 
-From `signoff run -j 2 signoff/power_stage.toml` on the layout that commit 249595f draws, with the netlist of
-`make pex`:
+From `signoff run -j 2 signoff/power_stage.toml` on the layout of commit 2ae48a4, with the netlist of `make pex`:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and its maximal rules | no violation |
-| LVS, Magic and netgen | match: 49 MOS, 1 rhigh, 16 cap_cmim |
-| pex | 6909 fF of wiring capacitance (CELL.wiring_fF) |
-| stage_off_current, extracted, tt / ss_cold / ff_hot | -0.101 / -0.051 / +1.52 uA (limit -20 to 20 uA) |
+| LVS, Magic and netgen | match: 66 devices (49 MOS, 1 rhigh, 16 cap_cmim) and 8 ports |
+| pex | 6464 fF of wiring capacitance (CELL.wiring_fF) |
+| stage_off_current, extracted, tt / ss_cold / ff_hot | +0.021 / +0.004 / +0.886 uA (limit -20 to 20 uA) |
 | fault swapped_gate_straps | caught by LVS |
 | verdict | SIGNOFF PASS |
 
+`stage_off` in that sign-off run, against the schematic in
+`signoff sim -j 2 signoff/power_stage.toml stage_off --schematic --samples 0`:
+
+| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|---|---|
+| vout_in_ua (uA) | 0.001 | 0.021 | 0.001 | 0.004 | 0.254 | 0.886 |
+| vmax_lag_v (V) | 0.103 | 0.178 | 0.117 | 0.208 | 0.102 | 0.159 |
+| loss_uw (uW) | 371 | 401 | 331 | 438 | 450 | 449 |
+
 ### Extracted capacitance
 
-Wiring capacitance of the main nets in Magic's extraction (build/extracted/power_stage.spice, the sum of every
-capacitor on the net), against the wire loads that the schematic carried before the layout existed:
+Wiring capacitance in Magic's extraction of `make pex` (build/extracted/power_stage.spice, the sum of every
+capacitor on the net), for this drawing (commit 2ae48a4) and for the first drawing. The first drawing is the layout
+that the script of commit 45f0a58 draws, in which every net that joins two rows has a trunk of the block's full
+height, extracted by the same `signoff extract` command.
 
-| Net | Estimate in the schematic (fF) | Extracted (fF) |
+| Net | First drawing, side A, side B (fF) | This drawing, side A, side B (fF) |
 |---|---|---|
-| gate_a, gate_b | 200 | 570, 557 |
-| vmax | 100 | 1207 |
-| gsela, gselb | 50 | 122, 105 |
-| rfa, rfb | 200 | 2734, 2614 |
-| vout | 200 | 1558 |
+| cmpa, cmpb | 54.7, 54.5 | 10.6, 10.6 |
+| sela1, selb1 | 68.5, 68.2 | 12.9, 12.9 |
+| sela2, selb2 | 72.6, 72.2 | 19.9, 19.9 |
+| a_shift_n, b_shift_n | 71.6, 69.0 | 20.6, 20.6 |
+| a_drive, b_drive | 91.7, 88.7 | 50.2, 50.2 |
+| a_shift, b_shift | 65.7, 63.0 | 53.2, 55.4 |
+| gsela, gselb | 109.9, 105.1 | 84.0, 90.3 |
+| nref | 133.5 | 114.2 |
+| nbias | 117.7 | 103.8 |
+| gate_a, gate_b | 561.7, 557.1 | 560.7, 562.9 |
+| vmax | 1195 | 1172 |
+| rfa, rfb | 2727, 2616 | 2705, 2604 |
+| vout | 1556 | 1546 |
 
-The gate nets carry 2.8 times the estimate, half of it to vmax from the n-tap rows that run beside the gate
-busses. Against the PFET gate of about 7 pF this is 8 %. rfa and rfb gain 2.7 pF each, most of it to vss, vout
-and each other across the stacked stripes, which is 1.4 % of the tank's 197 pF.
+Of the 10.6 fF on cmpa, 3.9 fF go to vss, 3.5 fF to sela1 (the first inverter's own output), 1.2 fF to nbias
+and 1.2 fF to vmax. a_drive keeps 50 fF, 23 fF of it to vmax and 17 fF to vss. The gate nets carry 2.8 times the
+200 fF that the schematic once estimated, half of it to vmax from the n-tap rows beside the gate busses, which is
+8 % of the PFET gate of about 7 pF. rfa and rfb gain 2.6 to 2.7 pF each, most of it to vss, vout and each other
+across the stacked stripes, which is 1.4 % of the tank's 197 pF.
+
+### Driver and selector on the extracted stage
+
+`signoff sim signoff/ocarectifier.toml driver --corner X --samples 0`, with the power_stage entry of the models
+configuration (commit cc2ac2e) for the extracted stage and with `--schematic` added for the schematic, which has
+the comparator sizes of commit 45f0a58:
+
+| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|---|---|
+| d_on (ns, at most 2.5) | 0.82 | 0.98 | 1.22 | 1.55 | 0.76 | 0.84 |
+| d_off (ns, at most 2.5) | 1.33 | 1.53 | 1.75 | 2.28 | 1.30 | 1.38 |
+| largest lag of vmax (V) | 0.38 | 0.45 | 0.42 | 0.39 | 0.45 | 0.40 |
+| off_peak_ma, an upper bound (mA) | 0.094 | 0.105 | 0.092 | 0.102 | 0.100 | 0.115 |
+
+d_off at ss_cold keeps 0.22 ns of margin and is 0.53 ns above the schematic's. The shifter's input nets a_inv,
+a_buf and a_shift still have trunks and carry 53 to 58 fF each, and a_drive carries 50 fF. The whole circuit has
+not been run on the extracted stage.
 
 ### Simulated netlist
 
 Magic extracts each finger as a device, 1139 MOS instances. layout/merge_fingers.py merges parallel fingers of the
 same model, length and terminals into one instance, summing w, ng and the junction areas and perimeters, and
-keeps all 292 capacitors. The result has 49 MOS instances, as many as the schematic, and LVS matches it.
-`stage_off` at tt on both netlists:
+keeps all 219 capacitors. The result has 49 MOS instances, as many as the schematic, and LVS matches it.
+`stage_off` at tt on both netlists, measured on the drawing of commit 249595f and not repeated since:
 
 | Netlist | MOS instances | Iterations | CPU time of the transient (s) |
 |---|---|---|---|
@@ -580,26 +640,21 @@ iteration counts show that the extracted stage costs about what the schematic do
   stay inside their block, and the side's vmax stack sits below the capacitors.
 - **Long taps.** A ptap1 or ntap1 of more than about 100 um draws its Metal1 30 nm from the edge of the tie, not
   110 nm as a short one does, which left 0.16 um to the next gate bus (M1.b). Fix: the tap rows sit 0.1 um lower.
-- **Selector comparators slowed by their wiring.** The comparator runs on about 10 uA, and the schematic gave
-  cmpa and sela1 no wiring at all. In this drawing every trunk of a side block runs its full height, and cmpa
-  carries 62 fF and sela1 76 fF. In `stage_off` on the extraction at tt the selector never switches: cmpa rises to
-  0.73 V while rfa stands 0.14 V above vmax, against 1.71 V on the schematic. vmax is then held 0.137 V below
-  the peak instead of 0.116 V, and the stage loses 48 uW instead of 345 uW, because the selector gates no longer
-  switch. These node figures come from a copy of the `stage_off` deck with more probes, run on the netlists of the
-  two `signoff sim` runs above. The row passes, but `driver` fails on the extracted stage. A second drawing
-  (commit efa12ff) cut every trunk to the length its rows need and put the comparator at the trunk end of its
-  rows, which brought cmpa to 30 fF and sela1 to 34 fF. It met the driver delays but missed `stage_off` at
-  ff_hot, so the layout went back to the first drawing. `driver` (`signoff sim` with the stage's layout, rail
-  held 50 mV above the highest terminal) and `stage_off` on each:
-
-  | Figure | Schematic, tt | First drawing, tt | Second drawing, tt | Second drawing, ss_cold | Schematic, ss_cold |
-  |---|---|---|---|---|---|
-  | `driver` d_on (ns, at most 2.5) | 0.82 | 1.40 | 1.05 | 1.44 | 1.22 |
-  | `driver` d_off (ns, at most 2.5) | 1.33 | 2.67 | 1.65 | 2.50 | 1.75 |
-  | `driver` largest lag of vmax (V) | 0.40 | 1.06 | 1.06 | 1.07 | 0.45 |
-  | `driver` off_peak_ma, an upper bound (mA) | 0.107 | 30.1 | 3.8 | 28.8 | 0.104 |
-  | `stage_off` into vout, tt / ss_cold / ff_hot (uA) | 0.001 / 0.001 / 0.37 | -0.10 / -0.05 / 1.52 | -3.43 / -0.10 / 47.5 | | |
-
-  With xmsa1p and xmsb1p at 2 um on the second drawing, `stage_off` at ff_hot still gave 26.3 uA. The comparator
-  needs either far less wiring than rows and channels give, or a design that tolerates about 30 fF on cmpa and
-  sela1. This is open, and the whole circuit has not been run on the extracted stage.
+- **Selector comparators slowed by their wiring.** The comparator runs on about 20 uA, and in the first drawing
+  its NMOS sat in the bottom hv NMOS row and its PMOS three rows up, joined by trunks of the block's full height.
+  With the comparator sizes before commit 45f0a58, cmpa carried 62 fF and sela1 76 fF, the selector switched too
+  late, and `driver` on the extracted stage at tt gave d_off 2.67 ns, a lag of vmax of 1.06 V and off_peak_ma of
+  30.1. A second drawing (commit efa12ff, reverted) cut every trunk to the length its rows need and brought cmpa
+  to 30 fF and sela1 to 34 fF. It met the driver delays but gave 47.5 uA in `stage_off` at ff_hot, for a reason
+  that was not found. Fix: the comparator, and the shifter and driver, each got an NMOS and a PMOS row of their
+  own, next to each other, and their inner nets join through the channel between the two rows. The trunks keep
+  the block's full height, as in the first drawing, and `stage_off` at ff_hot stays at 0.89 uA.
+- **Shifter nets on trunks.** A first try of this drawing gave only the comparator its row pair. cmpa and sela1
+  came to 10.6 and 12.9 fF and the lag of vmax to 0.37 V at tt, but a_shift_n (72 fF) and a_drive (89 fF) still
+  ran on trunks, and `driver` on the extracted stage gave d_off 2.18 ns at tt. Giving the shifter and driver
+  their own pair of rows, with xda4 in the PMOS row, made both nets local and brought d_off to 1.53 ns.
+- **Merged Via2 cuts.** Where a PMOS pin drops onto the riser of its own net 0.05 um away, the two Via2 cuts
+  overlapped into one 0.24 um wide (V2.a). Fix: a dropper that lands on a riser of its own net takes no via.
+- **Capacitors against the vout bus.** With two more rows, xcref above side A's rows would have reached the
+  TopMetal1 vout bus, because the side's capacitors then ended at 159.3 um and the bus starts at 140 um. Fix: xcref sits on side B, and the script stops if a capacitor of side A reaches the vout bus or one of
+  side B reaches the lines.
