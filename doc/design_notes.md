@@ -656,5 +656,6 @@ iteration counts show that the extracted stage costs about what the schematic do
 - **Merged Via2 cuts.** Where a PMOS pin drops onto the riser of its own net 0.05 um away, the two Via2 cuts
   overlapped into one 0.24 um wide (V2.a). Fix: a dropper that lands on a riser of its own net takes no via.
 - **Capacitors against the vout bus.** With two more rows, xcref above side A's rows would have reached the
-  TopMetal1 vout bus, because the side's capacitors then ended at 159.3 um and the bus starts at 140 um. Fix: xcref sits on side B, and the script stops if a capacitor of side A reaches the vout bus or one of
-  side B reaches the lines.
+  TopMetal1 vout bus, because the side's capacitors then ended at 159.3 um and the bus starts at 140 um. Fix:
+  xcref sits on side B, and the script stops if a capacitor of side A reaches the vout bus or one of side B
+  reaches the lines.
