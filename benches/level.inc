@@ -10,15 +10,10 @@ let vbase_v = v(xdut.vbase)
 print level_v vbase_v
 set level = $&level_v
 
-* At 40 uA the loop fires a packet whenever vea stands above the skip threshold as a window opens, which the
-* comparator's offset can move away from vbase. Sweep the servo so that vea passes through the comparator's trip
-* with the ramp at its base, and start just above it: one packet, then vea dithers there as it does when settled.
+* At 40 uA vea starts at the ramp base, which lies within the PWM comparator's offset of the skip threshold, and
+* at 10 mA at a value fitted to the runs at each corner.
 if iload_now < 1m
-  let sweep_low = $level - 0.25
-  let sweep_high = $level - 0.04
-  dc vlevel $&sweep_low $&sweep_high 1m
-  meas dc vea_trip_v find v(xdut.vea) when v(xdut.pwm)=0.5 cross=1
-  let vea_start = vea_trip_v + 0.5m
+  let vea_start = vbase_v
 else
   let vea_start = vea_heavy
 end

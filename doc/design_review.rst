@@ -81,10 +81,10 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
      - moderate
      - Every whole-circuit run first finds its own level in the same deck: a bench servo holds vout at a set
        offset plus vea, and its operating point gives the VOUT at which this circuit's error amplifier balances.
-       At 40 uA a DC sweep of that offset takes vea through the PWM comparator's trip with the ramp at its base,
-       and the run starts at the level with vea 0.5 mV above the trip. ``reg`` fails as unsettled unless its mean
-       VOUT lies within 3 mV of the VOUT at which the integrator stops drifting, and fails when vea stays more than
-       20 mV below the ramp base (on its bottom rail). A window with no packet is no failure.
+       The transient starts from that operating point, at 40 uA with vea at the ramp base. ``reg`` fails as
+       unsettled unless its mean VOUT lies within 3 mV of the VOUT at which the integrator stops drifting, and
+       fails when vea stays more than 20 mV below the ramp base (on its bottom rail). A window with no packet is
+       no failure.
      - ``tests/test_measure.py`` (``test_unsettled_integrator_fails``, ``test_low_settled_sample_passes``,
        ``test_vea_on_rail_fails``). The planted 8 mV offset fault is *not built yet*.
    * - R10
@@ -170,7 +170,7 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
      - serious
      - The servo stays on in every operating point, including the transient's own, and a PWL source cuts it 1 ps
        after t = 0. The tank's inductor is preset to its steady-state current.
-     - ``reg`` at every corner and mismatch sample (sample 2 at ff_hot, 40 uA, now 0.3 mV from its rest level).
+     - ``reg`` at every corner and mismatch sample.
    * - R22
      - After the selectors became active diodes, vmax followed each terminal's peak, and the level shifter's
        a_shift node was coupled 0.49 V below ground through the latch PMOS's gate when a_shift_n fell, so the latch

@@ -256,11 +256,13 @@ steady-state current at t = 0.
 - The level search runs with voff = 2.3 V and prints `level_v`.
 - At 10 mA the transient starts at the level with vea at a value fitted to the runs at each corner (0.146 V at
   3.3 V and tt, with 0.095 V per volt of amplitude and a vdd term standing for the corner).
-- At 40 uA a DC sweep of the servo takes vea through the PWM comparator's trip with the ramp at its base
-  (`vea_trip_v`), and the transient starts at the level with vea 0.5 mV above that trip. The loop then fires one
-  packet and dithers there, as it does when settled.
+- At 40 uA the transient starts at the level with vea at the ramp base, which lies within the PWM comparator's
+  offset (about -5 to +25 mV) of the skip threshold. When the threshold lies above the base, no packet comes
+  until the output has fallen far enough, which at 40 uA takes longer than the run, so the window holds no packet
+  and reads the level. When it lies below, a few packets raise the output by the offset over the proportional
+  gain (about 6.4 mV of vea for each mV of VOUT), under 1 mV.
 
-Every run prints `level_v` and `vea_start_v`. `reg` runs 0.65 us and measures its last 0.45 us over whole carrier
+Every run prints `level_v`, `vbase_v` and `vea_start_v`. `reg` runs 0.65 us and measures its last 0.45 us over whole carrier
 periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of the VOUT at which the integrator
 stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
 vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
@@ -276,13 +278,17 @@ that the 1 uF capacitor takes or gives in the window is counted.
   40 uA that kick fired packets until vea had fallen back below the skip threshold. This was the charge that raised
   VOUT by 3 mV without a counted packet in ff_hot mismatch sample 2 (both amplitudes), which then failed as
   unsettled. At 10 mA the runs needed a 0.3 us first run to measure the vea that the loop held. With the servo's
-  operating point as the start, sample 2 reads 2.5141 V against its rest level of 2.5137 V (run of
-  `signoff sim ... reg --corner ff_hot --at amp=3.0 --at iload=40e-6 --samples 4`, schematic), the first run is
-  gone, and its 0.25 us of carrier a run is saved.
+  operating point as the start, the first run is gone, and its 0.25 us of carrier a run is saved.
 - **A DC sweep of the level failed at ss_cold.** A first level search swept vout from 2.35 to 2.65 V and took
   the crossing of vea. At -40 C the sweep stopped after a few points, and on KLU even the servo's single operating
-  point failed, while on Sparse 1.3 it converged. The operating points and the 40 uA sweep of the servo now run on
+  point failed, while on Sparse 1.3 it converged. The operating points now run on
   Sparse, and the solver is switched to KLU for the transient (see Convergence).
+- **A DC sweep through the skip threshold stopped two runs.** A first version of the 40 uA start swept the servo
+  so that vea passed through the PWM comparator's trip with the ramp at its base, and started vea 0.5 mV above
+  the trip. In the CI run of commit 7e39baf, two tt runs of mismatch sample 4 at 40 uA (3.0 and 3.4 V) stopped
+  that sweep with "timestep too small" one point after the comparator flipped (vea 0.089 V, trip 0.112 V). A
+  finer step of 0.5 mV stopped it at the flip, and a DC iteration limit of 200 did not help. The sweep was
+  dropped for the start at the ramp base above.
 - **The tank started with a DC offset.** With no initial current in the 0.7 uH inductor, the tank's steady state
   needs a DC offset current of up to 55 mA that decays with L/R of about 175 ns through the source and the tank's
   own resistance, and shifts both terminals while it does. The inductor is now preset through its operating point,
