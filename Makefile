@@ -50,7 +50,7 @@ test: build pytest layout pex signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
 # A missed row still ends signoff sim with an error, so the demo judges only that the figures were printed.
-demo: setup
+demo: setup layout pex
 	@mkdir -p build
 	-signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3 --at iload=10e-3 --samples 0 --out build/demo | tee build/demo.log
 	@for figure in vout_v eff_pct pctrl_uw; do grep -q "$$figure" build/demo.log || { echo "demo: no $$figure in the output"; exit 1; }; done

@@ -39,43 +39,60 @@ the loop skips half-cycles.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), in the run of `signoff run
-signoff/ocarectifier.toml` that `.ci/run` made of commit 854ac2e in a clean clone on 2026-12-21 (62 minutes on
-8 cores). Every whole-circuit figure is from a run that started at its own level and passed the settling test.
+The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit a3c0fea in a
+clean clone on 2026-12-21 (1147 s on 8 cores). Every whole-circuit figure simulates the drawn power stage, extracted
+with its wiring capacitance (`make layout pex`), and the other blocks as schematic netlists; signoff's own table
+calls such mixed runs "schematic". The block figures are from the schematics, except `stage_off`, which the
+power stage's own configuration runs on the extracted layout. Every whole-circuit figure is from a run that started
+at its own level and passed the settling test, and no run stopped.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5053 V | tt | met |
-| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5053 to 2.5072 V | all | met |
-| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5050 to 2.5079 V | all | met |
-| Output under mismatch | 2.425 to 2.575 V | 2.4914 to 2.5145 V | 46 of 48 samples | open, 2 ff_hot samples at 40 uA fail as unsettled |
-| Step undershoot, 40 uA to 10 mA | at most 120 mV | 4.3 to 9.0 mV | all | met |
+| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5065 V | tt | met |
+| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5065 to 2.5077 V | all | met |
+| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5053 to 2.5078 V | all | met |
+| Output under mismatch, 4 samples | 2.425 to 2.575 V | 2.5086 to 2.5187 V | all, 48 runs | met |
+| Step undershoot, 40 uA to 10 mA | at most 120 mV | 3.5 to 7.7 mV | all | met |
 | Step settling within 25 mV | at most 10 us | 0 us (never left the band) | all | met |
-| Efficiency at 3.3 V and 10 mA | at least 70 % | 81.3 % tt, 80.6 % ss_cold, 80.9 % ff_hot | all | met |
+| Efficiency at 3.3 V and 10 mA | at least 70 % | 82.3 % tt, 81.2 % ss_cold, 81.6 % ff_hot | all | met |
 | Efficiency, stretch | at least 80 % | same | all | met |
-| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 3.7 mV tt, 4.3 mV ff_hot | 2 of 3 corners | open, ss_cold fails as unsettled |
-| Control power, tt | at most 500 uW | 258 to 277 uW | tt | met |
-| Device stress at 3.4 V | at most 3.6 V | 3.40 to 3.79 V | all | missed at 10 mA (level-shifter latch, a_shift to vmax) |
+| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 0.24 mV tt, 1.04 mV ss_cold, 0.19 mV ff_hot | all | met |
+| Control power, tt | at most 500 uW | 258 to 284 uW | tt | met |
+| Device stress at 3.4 V | at most 3.6 V | 3.41 to 3.53 V | all | met |
 | Error amplifier phase margin | at least 45 deg | 63.9 to 78.8 deg | all | met |
 | Bias phase margin | at least 45 deg | 79.7 to 80.2 deg | all | met |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 to 2.37 us | all | met |
 | Loop phase margin, model; model against transistors | | | | not built yet |
 | Logic bench, reset, route and slack | | | | not built yet |
 
-The rectifier's own loss at 40 uA is 0.59 to 1.11 mW (limit 1.5 mW, a row of this project), and with both PFETs
-off the power stage passes 0.0006 to 0.38 uA into VOUT at 3.4 V (limit 20 uA). No whole-circuit run stopped.
-Every open row is listed in `signoff/pending` with its reason, and doc/design_notes.md gives the block figures,
-the design failures met on the way, the convergence study and the CPU times.
+The project's own rows on the blocks hold as well, except the sawtooth's trim settling (32 half-cycles at ff_hot
+with the 17.4 ns window, against 30). The rectifier's own loss at 40 uA is 0.74 to 1.15 mW (limit 1.5 mW). With both
+PFETs off, the drawn power stage passes 0.004 to 0.89 uA into VOUT at 3.4 V (limit 20 uA). Clock recovery trips
+within -8.8 to +6.9 mV of VOUT over 8 mismatch samples at each corner (limit 15 mV). Every open item is listed in
+`signoff/pending` with its reason, and doc/design_notes.md gives the block figures, the design failures met on the
+way, the convergence study, the CPU times and the corner crossings.
+
+## Layout
+
+The power stage is drawn by layout/power_stage.py from the PDK's PCells: 288.4 um by 467.4 um, 0.135 mm2 against the
+plan's 0.15 mm2. The A and B devices of the NFET clamp pair and the PFET active diodes alternate in units of two
+fingers, the PFETs sit in one n-well on vmax inside an n-tap ring, and the NFETs in a p-tap ring. In the same CI
+run, `signoff run signoff/power_stage.toml` found no DRC violation and an LVS match, and passed. The extraction
+splits every finger into a device (1139 MOS), which layout/merge_fingers.py merges back into the schematic's 49, so
+that the whole circuit simulates the layout at the schematic's cost.
+
+![power stage layout](doc/power_stage_layout.png)
 
 ## Using it
 
-You need the machine's `signoff` command, ngspice, and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff is the
-project's sign-off tool: it runs the benches at every corner and holds each figure to the specification. Only a
-run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
+You need the machine's `signoff` command, ngspice, Magic, Netgen, a Python with the `klayout` module in
+`$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff is the project's sign-off tool: it runs the
+benches at every corner and holds each figure to the specification. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
 open items in `signoff/pending`.
 
     make demo     # the whole circuit at the typical corner, 3.3 V amplitude and 10 mA: VOUT, efficiency, control power
-    make test     # build, pytest, then signoff run on every configuration in signoff/
+    make test     # build, pytest, the power stage layout and its extraction, then signoff run on every configuration
 
 CI runs `.ci/run`, which installs the packages, runs `make test` and prints `signoff/pending`.
 

@@ -1,8 +1,10 @@
 # Design notes
 
-These notes keep the design failures met while the first circuit was built, each with its cause and fix, and the
-CPU time of every bench. Figures name the run that made them. All figures here come from the schematic netlists
-(no layout is drawn yet), simulated with `signoff sim signoff/ocarectifier.toml BENCH --corner CORNER`.
+These notes keep the design failures met while the circuit was built, each with its cause and fix, and the CPU
+time of every bench. Figures name the run that made them. Block figures come from the schematic netlists, simulated
+with `signoff sim signoff/ocarectifier.toml BENCH --corner CORNER`, unless a section says otherwise. Whole-circuit
+figures from the CI runs of commits 7e39baf and a3c0fea simulate the extracted power stage (see Power stage
+layout), and earlier ones the power stage's schematic with its estimated wire loads.
 
 ## Control logic
 
@@ -136,7 +138,12 @@ rst rises, while a clocked latch compares it with vtop. An RC one-shot then lets
   to 0.62 V over all windows and corners.
 - **Settling at the ends of the window range.** From vctl = 0.50 V the trim takes 32 to 36 half-cycles at ff_hot
   with 17.4 and 20 ns windows and at ss_cold with 10 ns, against the plan's 30. A bang-bang trim moves vctl 4 to
-  6 mV a half-cycle, so it cannot cross the whole range faster.
+  6 mV a half-cycle, so it cannot cross the whole range faster. Two changes were tried on `sawtooth_trim` and not
+  kept (schematic, 2026-12-21). A 0.8:1 ramp mirror (xmrc 1.6 um) met 30 at tt, ss_cold and ff_hot but left the
+  10 ns window at ss_cold unsettled after 50 half-cycles and ss_bcs at 32 (see Corner crossings). An rppd resistor
+  in the pump's one-shot in place of rhigh, to keep the pump step from shrinking at 125 C, left ff_hot at 32 and
+  made tt take 42 and 50 half-cycles with a 15.9 mV ramp error at 17.4 ns. A step that halves after the first
+  reversal would serve both ends and is the next thing to try.
 - **Start-up hazard.** At power-up vctl is 0 V and the ramp current is near zero, so saw never crosses vea and the
   PFET stays on until the window closes. Acquiring from 0 V takes about 100 half-cycles, far longer than the
   4 half-cycles of hold-off that the finished logic will have. The whole-circuit benches start from the settled
@@ -343,9 +350,10 @@ points at the linear solve, which KLU does differently. The solver's internals w
 
 In the `.ci/run` of commit 854ac2e in a clean clone, no whole-circuit run stopped (78 runs). In the full
 `signoff run` just before it, with the same numerics but without the 10 mA runs' short first run, 1 of 81 runs
-stopped (ff_hot, 3.0 V, 10 mA, mismatch sample 2, at 1.197 us). The same sample and point had stopped at 533 ns on
-KLU with a 0.2 ns ceiling, and the same sample at 3.4 V and 40 uA at 91 ns on Sparse, so it is the hardest sample
-met, and the cure is not shown to be complete. This is listed in `signoff/pending`.
+stopped (ff_hot, 3.0 V, 10 mA, mismatch sample 2, at 1.197 us), the hardest sample met. Since the runs start from
+the servo's consistent operating point, no transient has stopped: none of 78 in the `.ci/run` of commit 7e39baf
+(where two 40 uA runs stopped in a DC sweep of their start, since dropped, see Whole circuit) and none of 78 in the
+`.ci/run` of commit a3c0fea, all on the extracted power stage.
 
 ## CPU time
 
@@ -393,17 +401,20 @@ keeps. This stays open in `signoff/pending`.
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
 Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
 
-From the `.ci/run` of commit 854ac2e in a clean clone (ngspice's analysis time, one thread each, eight runs at a
-time on 8 cores, 3699 s of wall time for the whole CI run):
+From the `.ci/run` of commit a3c0fea in a clean clone (ngspice's transient analysis time, one thread each, runs
+in parallel on 8 cores, 1147 s of wall time for the whole CI run; whole-circuit runs on the extracted power stage):
 
-| Bench | Carrier time a run | CPU time a run | Runs | Stopped |
-|---|---|---|---|---|
-| reg | 1.2 us, and a 0.3 us first run at 10 mA | 142 to 319 s | 63 | 0 |
-| step | 4 us | 845 to 892 s | 6 | 0 |
-| line | 3.2 us and a 0.3 us first run | 641 to 751 s | 3 | 0 |
-| stress | 0.6 us, and a 0.3 us first run at 10 mA | 77 to 131 s | 6 | 0 |
+| Bench | Carrier time a run | CPU time a run | CPU a microsecond | Runs | Stopped |
+|---|---|---|---|---|---|
+| reg, 10 mA | 0.65 us | 74 to 116 s | 113 to 178 s | 33 | 0 |
+| reg, 40 uA | 0.65 us | 56 to 84 s | 86 to 130 s | 30 | 0 |
+| step | 1.9 us | 210 to 240 s | 111 to 126 s | 6 | 0 |
+| line | two runs of 0.65 us | 70 to 91 s for the second | 108 to 140 s | 3 | 0 |
+| stress | 0.45 us | 41 to 69 s | 91 to 153 s | 6 | 0 |
 
-The level search's operating point adds about 10 to 30 s to each run.
+The operating points of the level search add about 10 to 30 s to each run. A run now costs about 90 to 180 s of
+CPU a microsecond of carrier, down from 170 to 230 s before the consistent start, but still two to three times the
+50 s asked for.
 
 ## Corner crossings
 
