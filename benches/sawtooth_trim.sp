@@ -36,9 +36,7 @@ csaw saw 0 20f
 
 .control
 save saw vtop vbase xsaw.vctl i(vdd_saw) xsaw.clk xsaw.oa xsaw.ob xsaw.rst_del
-* Cap the step at 0.2 ns. Longer steps carry the latch into its regeneration at a near
-* balanced input, and the step then collapses.
-tran 1n 1.86u 0 0.2n
+tran 1n 1.86u
 
 * Find the ramp end in each half-cycle
 let half = 36.87e-9

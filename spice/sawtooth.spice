@@ -61,29 +61,10 @@ xnor_dn dn oa pump_stop vdd vss sg13g2_nor2_1 $ down while saw was above vtop
 xnor_up up ob pump_stop vdd vss sg13g2_nor2_1 $ up while saw was below vtop
 xinv_upb upb up vdd vss sg13g2_inv_1 $ active low for the PMOS switch
 
-* Record which way the pump has moved since the trim was last idle
-* Each flag is a charge on 100 fF that a weak mirror drains in 0.6 us or more. At the operating point both read
-* "not seen", so the trim starts coarse, and a long run in one direction (a new window) makes it coarse again.
-xmseen_up upseen upb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum switch, sets the flag in one pump pulse
-xmseen_dn dnseen_b dn vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum switch, sets the flag in one pump pulse
-xcseen_up upseen vss cap_cmim w=8.2u l=8.2u $ 100 fF, holds the flag between the dither's pulses
-xcseen_dn dnseen_b vss cap_cmim w=8.2u l=8.2u $ 100 fF, matches xcseen_up
-xmleak_up upseen ib vss vss sg13_lv_nmos w=0.15u l=20u $ under 100 nA, holds the flag through the dither
-xmleak_dn dnseen_b npref vdd vdd sg13_lv_pmos w=0.15u l=20u $ under 100 nA, holds the flag through the dither
-xnand_coarse coarse dnseen_b upseen vdd vss sg13g2_nand2b_1 $ coarse until both directions are seen
-xnand_upbig upb_big up coarse vdd vss sg13g2_nand2_1 $ active low for the PMOS switch
-xand_dnbig dn_big dn coarse vdd vss sg13g2_and2_1 $ drives the coarse down switch
-
-* Pump vctl in fine steps
-xmpsrc npu npref vdd vdd sg13_lv_pmos w=0.45u l=2u $ about 1.4 uA, sized with xmpsink for equal steps at tt
+* Pump vctl
+xmpsrc npu npref vdd vdd sg13_lv_pmos w=0.9u l=2u $ about 2.8 uA, sized with xmpsink for equal steps at tt
 xmpup vctl upb npu vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum switch
 xmpdn vctl dn npd vss sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
-xmpsink npd ib vss vss sg13_lv_nmos w=0.55u l=2u $ about 1.7 uA, a 2 to 3 mV step keeps the dither inside 12 mV of ramp
-
-* Add the coarse steps until the first reversal
-xmpsrc_big npu_big npref vdd vdd sg13_lv_pmos w=2.4u l=2u $ about 7.5 uA, with xmpsrc a 15 mV step, about 10 half-cycles across 0.32 to 0.62 V
-xmpup_big vctl upb_big npu_big vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum switch
-xmpdn_big vctl dn_big npd_big vss sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
-xmpsink_big npd_big ib vss vss sg13_lv_nmos w=3u l=2u $ about 9 uA, matches xmpsrc_big as the fine pair
-xcctl vctl vss cap_cmim w=40u l=40u $ 2.4 pF
+xmpsink npd ib vss vss sg13_lv_nmos w=1.1u l=2u $ about 3.4 uA
+xcctl vctl vss cap_cmim w=40u l=40u $ 2.4 pF, steps of 3 to 5 mV move the ramp end by about 12 mV
 .ends sawtooth

@@ -65,7 +65,8 @@ at its own level and passed the settling test, and no run stopped.
 | Loop phase margin, model; model against transistors | | | | not built yet |
 | Logic bench, reset, route and slack | | | | not built yet |
 
-The project's own rows on the blocks hold as well. The rectifier's own loss at 40 uA is 0.74 to 1.15 mW (limit 1.5 mW). With both
+The project's own rows on the blocks hold as well, except the sawtooth's trim settling (32 half-cycles at ff_hot
+with the 17.4 ns window, against 30). The rectifier's own loss at 40 uA is 0.74 to 1.15 mW (limit 1.5 mW). With both
 PFETs off, the drawn power stage passes 0.004 to 0.89 uA into VOUT at 3.4 V (limit 20 uA). Clock recovery trips
 within -8.8 to +6.9 mV of VOUT over 8 mismatch samples at each corner (limit 15 mV). Every open item is listed in
 `signoff/pending` with its reason, and doc/design_notes.md gives the block figures, the design failures met on the

@@ -114,27 +114,18 @@ the loop cannot rest at zero current. The string taps give vbase at 1/8 and vtop
 
 The ramp current comes from a degenerated pair that compares vctl with vtop, steered into a 35 fF cap_cmim while
 rst is low. A reset switch in series with a delayed copy of rst holds saw at its end value for 1.6 to 5 ns after
-rst rises, while a clocked latch compares it with vtop. An RC one-shot then lets a charge pump move vctl (2.4 pF)
-one step up or down.
+rst rises, while a clocked latch compares it with vtop. An RC one-shot then lets a small charge pump move vctl
+(2.4 pF) one step up or down.
 
-The pump takes coarse steps until its decisions reverse. Two flags record whether the pump has moved vctl up and
-whether it has moved it down since the trim was last idle. Each flag is a charge on 100 fF that is set in one pump
-pulse and drained by a mirror of under 100 nA. While either flag is clear, a second pump branch (about 7.5 uA up,
-9 uA down) runs beside the fine one, so vctl moves about 15 mV a half-cycle. After the first reversal only the fine
-pump (about 1.4 and 1.7 uA, 2 to 3 mV) is left, and it keeps both flags set. Both flags read clear at the operating
-point, so the trim starts coarse, and a run of 0.6 us or more in one direction (a new window) makes it coarse again.
-
-| Figure (`sawtooth_trim`, schematic, 2026-12-21 at commit 6ed64b2) | tt | ss_cold | ff_hot |
+| Figure (`sawtooth_trim`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp end less vtop, 13.8 ns / 17.4 ns window (mV) | +2.8 / +3.4 | +2.2 / -0.0 | -5.6 / -0.8 |
-| half-cycles to settle from vctl = 0.50 V, 13.8 ns / 17.4 ns | 2 / 5 | 2 / 2 | 9 / 11 |
-| VDD current, 13.8 ns / 17.4 ns (uA) | 14.5 / 14.0 | 9.8 / 9.3 | 23.9 / 23.6 |
-
-At the corner crossings (`make crossings`) the trim settles in 3 to 9 half-cycles, where the single-step pump took
-up to 49 (ss_bcs). The bench caps its time step at 0.2 ns. Without the cap, a run at ss_cold with the 17.4 ns
-window stopped with "timestep too small", because the solver stepped 0.47 ns into the latch's regeneration from an
-almost balanced input, and the cap also moved the latch's decision time at tt from 3.0 to 1.1 ns, so the uncapped
-runs had stepped through the latch coarsely.
+| ramp end less vtop, 13.8 ns window (mV) | +0.6 | +2.8 | -3.1 |
+| half-cycles to settle from vctl = 0.50 V, 13.8 ns | 7 | 5 | 24 |
+| ramp end less vtop, 17.4 ns window (mV) | +1.6 | +3.2 | -1.7 |
+| half-cycles to settle, 17.4 ns | 12 | 0 | 32 |
+| settled vctl, 13.8 ns / 17.4 ns (V) | 0.454 / 0.416 | 0.536 / 0.492 | 0.374 / 0.337 |
+| VDD current (uA) | 14.3 | 9.6 | 23.2 |
+| CPU time (s) | 43 | 35 | 33 |
 
 - **Latch undecided at reset.** The reset closed 0.45 ns after rst rose and took the latch's input away. Fix:
   saw is held 1.6 to 5 ns by the series reset switch and the delayed rst.
@@ -145,17 +136,24 @@ runs had stepped through the latch coarsely.
   reset held for 1 us moves vctl one step.
 - **Settled vctl spread from 0.16 to 0.53 V.** Comparing vctl with vtop in a degenerated pair narrows it to 0.34
   to 0.62 V over all windows and corners.
-- **Settling at the ends of the window range.** With a single pump step the trim took 32 to 36 half-cycles from
-  vctl = 0.50 V at ff_hot with 17.4 and 20 ns windows and at ss_cold with 10 ns, against the plan's 30, because a
-  bang-bang trim moved vctl 4 to 6 mV a half-cycle and could not cross the whole range faster. Two changes were
-  tried and not kept. A 0.8:1 ramp mirror (xmrc 1.6 um) met 30 at tt, ss_cold and ff_hot but left the 10 ns window
-  at ss_cold unsettled after 50 half-cycles and ss_bcs at 32. An rppd resistor in the pump's one-shot, to keep the
-  step from shrinking at 125 C, left ff_hot at 32 and made tt take 42 and 50 half-cycles. Fix: the coarse step
-  until the first reversal, above.
+- **Settling at the ends of the window range.** From vctl = 0.50 V the trim takes 32 to 36 half-cycles at ff_hot
+  with 17.4 and 20 ns windows and at ss_cold with 10 ns, against the plan's 30. A bang-bang trim moves vctl 4 to
+  6 mV a half-cycle, so it cannot cross the whole range faster. Two changes were tried on `sawtooth_trim` and not
+  kept (schematic, 2026-12-21). A 0.8:1 ramp mirror (xmrc 1.6 um) met 30 at tt, ss_cold and ff_hot but left the
+  10 ns window at ss_cold unsettled after 50 half-cycles and ss_bcs at 32 (see Corner crossings). An rppd resistor
+  in the pump's one-shot in place of rhigh, to keep the pump step from shrinking at 125 C, left ff_hot at 32 and
+  made tt take 42 and 50 half-cycles with a 15.9 mV ramp error at 17.4 ns. A third change, a coarse pump branch
+  (about 15 mV of vctl a step) that runs until the decisions first reverse, set by two flags of 100 fF each, with
+  the fine step halved, met the rows on the block bench: 2 to 11 half-cycles and a ramp end within 5.6 mV at tt,
+  ss_cold and ff_hot, and 3 to 9 half-cycles at the five crossings (`sawtooth_trim` with a 0.2 ns step ceiling,
+  commit 6ed64b2). In the whole circuit it was not kept. In the `.ci/run` of commit 1865de2, stopped after its
+  spec items had run, `reg` at ff_hot, 3.4 V, 10 mA, mismatch sample 1 stopped with "timestep too small" at
+  420.3 ns, `step` at tt and 3.4 V stopped at 912.9 ns, and `reg` at ff_hot, 40 uA, sample 1 (both amplitudes) rose
+  2.1 to 3.1 mV in its window and failed as unsettled. The cause was not found in the time left, and the circuit
+  went back to the single-step pump, whose CI runs had no stop.
 - **Start-up hazard.** At power-up vctl is 0 V and the ramp current is near zero, so saw never crosses vea and the
-  PFET stays on until the window closes. With the single-step pump, acquiring from 0 V took about 100 half-cycles,
-  far longer than the 4 half-cycles of hold-off that the finished logic will have. The coarse step should shorten
-  this, which has not been simulated. The whole-circuit benches start from the settled
+  PFET stays on until the window closes. Acquiring from 0 V takes about 100 half-cycles, far longer than the
+  4 half-cycles of hold-off that the finished logic will have. The whole-circuit benches start from the settled
   vctl and do not show this. The hold-off must cover the trim's acquisition, or vctl must be preset; this is
   open in `signoff/pending`.
 
@@ -465,10 +463,8 @@ The figures below are from the schematic netlists, in the run of `make crossings
 | sawtooth_trim | ramp end less vtop (mV) | -20 to 20 | +3.8 | +7.2 | -3.2 | -7.5 | +4.4 |
 | sawtooth_trim | half-cycles to settle | at most 30 | 17 | 30 | **32, missed** | **49, missed** | 12 |
 
-Every block works at every crossing. The only misses in this table are in the trim's settling with the 17.4 ns
-window, with the single-step pump. With the coarse step (see Sawtooth) and the 0.2 ns step ceiling of the bench,
-`make crossings` at commit 6ed64b2 settles the trim in 3 to 9 half-cycles at every crossing, with the ramp end
-within 4.7 mV of vtop, and every other figure of the table still meets its budget.
+Every block works at every crossing. The only misses are in the trim's settling with the 17.4 ns window, and
+they were not mended in this round.
 
 - **ff_wcs, 32 half-cycles.** The trim reaches the band in 20 half-cycles. Then the latch decides down twice
   while the ramp ends 4 to 9 mV below vtop, so the 32nd ramp ends 20.1 mV low.
@@ -490,7 +486,8 @@ first reversal would serve both.
 While these variants were tried, the `sawtooth_trim` deck stopped with "timestep too small" in three of them:
 xmrc at 1.5 um (tt, 13.8 ns, at 1.01 us), xmrd at 2.6 um (tt, 13.8 ns, at 0.16 us) and xmrc at 1.4 um (ff_wcs,
 17.4 ns, at 1.64 us). The second met NaN at the operating point. The second and third ran to their end with a
-0.2 ns step ceiling on the deck's `tran`, which the bench now has.
+0.2 ns step ceiling on the deck's `tran`. The committed sawtooth has not stopped in any run so far, but the bench
+needs that ceiling before the sawtooth is changed again.
 
 ## Power stage layout
 
