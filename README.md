@@ -39,8 +39,9 @@ the loop skips half-cycles.
 
 ## Results
 
-The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit a3c0fea in a
-clean clone on 2026-12-21 (1147 s on 8 cores). Every whole-circuit figure simulates the drawn power stage, extracted
+The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit d8105fd in a
+clean clone on 2026-12-21 (1421 s on 8 cores). The run of commit a3c0fea, with the same circuits, gave the same
+figures in 1147 s. Every whole-circuit figure simulates the drawn power stage, extracted
 with its wiring capacitance (`make layout pex`), and the other blocks as schematic netlists; signoff's own table
 calls such mixed runs "schematic". The block figures are from the schematics, except `stage_off`, which the
 power stage's own configuration runs on the extracted layout. Every whole-circuit figure is from a run that started

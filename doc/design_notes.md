@@ -146,8 +146,8 @@ rst rises, while a clocked latch compares it with vtop. An RC one-shot then lets
   (about 15 mV of vctl a step) that runs until the decisions first reverse, set by two flags of 100 fF each, with
   the fine step halved, met the rows on the block bench: 2 to 11 half-cycles and a ramp end within 5.6 mV at tt,
   ss_cold and ff_hot, and 3 to 9 half-cycles at the five crossings (`sawtooth_trim` with a 0.2 ns step ceiling,
-  commit 6ed64b2). In the whole circuit it was not kept. In the `.ci/run` of commit 1865de2, stopped after its
-  spec items had run, `reg` at ff_hot, 3.4 V, 10 mA, mismatch sample 1 stopped with "timestep too small" at
+  commit 6ed64b2). In the whole circuit it was not kept. In the `.ci/run` of commit 1865de2, stopped by hand
+  once these had shown (about two thirds of its runs had finished), `reg` at ff_hot, 3.4 V, 10 mA, mismatch sample 1 stopped with "timestep too small" at
   420.3 ns, `step` at tt and 3.4 V stopped at 912.9 ns, and `reg` at ff_hot, 40 uA, sample 1 (both amplitudes) rose
   2.1 to 3.1 mV in its window and failed as unsettled. The cause was not found in the time left, and the circuit
   went back to the single-step pump, whose CI runs had no stop.
