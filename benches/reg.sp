@@ -10,7 +10,7 @@ ocarectifier closed-loop regulation
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
-.save v(xdut.pwm) v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
+.save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
 + v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc

@@ -10,7 +10,7 @@ ocarectifier load step from 40 uA to 10 mA
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
 
-.save v(xdut.pwm) v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
+.save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
 tran 1n 1.9u 0 0.1n

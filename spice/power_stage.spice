@@ -14,7 +14,7 @@ xpb vout gate_b rfb vmax sg13_hv_pmos w=2400u l=0.4u ng=240 $ mirror of xpa
 * Each selector is an active diode from its terminal into vmax. A common-gate comparator holds the switch's gate
 * at vmax until its terminal stands above vmax, so no selector conducts into a terminal below vmax.
 xmref nref nref vmax vmax sg13_hv_pmos w=4u l=0.45u $ reference diode, matched to xmcpa and xmcpb
-xrref nref nbias vss rhigh w=0.5u l=27.5u $ about 75 kohm, 18 uA at tt, the only steady draw on vmax
+xrref nref nbias vss rhigh w=0.5u l=27.5u $ about 75 kohm, 17 uA from vmax at tt and 3.2 V, the only steady draw on it
 xmrefn nbias nbias vss vss sg13_hv_nmos w=4u l=0.45u $ mirror input for the comparator sinks
 xcref nref vmax cap_cmim w=26u l=26u $ 1 pF, nref follows vmax through the driver's turn-off step
 
