@@ -1,0 +1,30 @@
+# Control logic for the stock flow
+LOGIC_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = ocarect_ctrl
+export DESIGN_NICKNAME = ocarect_ctrl
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(LOGIC_DIR)../rtl/ocarect_ctrl.sv
+export SDC_FILE = $(LOGIC_DIR)ocarect_ctrl.sdc
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+# Repair both Liberty corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Keep the clock tree within the Liberty fanout of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Route on the cells' grid
+export MAKE_TRACKS = $(LOGIC_DIR)make_tracks.tcl
+export FASTROUTE_TCL = $(LOGIC_DIR)fastroute.tcl
+
+# Fill without decaps, whose Metal1 the router does not see
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
