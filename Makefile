@@ -59,6 +59,18 @@ demo: setup layout pex
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
+# Control logic: Icarus benches, the stock flow, and the gating netlist of the decks
+.PHONY: logic-sim logic-flow logic-gate
+logic-sim:
+	bash logic/sim.sh
+
+logic-flow:
+	bash logic/flow.sh
+
+# Regenerate spice/ocarect_gate.spice from the last run of logic-flow
+logic-gate:
+	$(PYTHON) logic/gate_netlist.py build/orfs/results/ihp-sg13g2/ocarect_ctrl/base/6_final.v spice/ocarect_gate.spice
+
 clean:
 	rm -rf build spec
 

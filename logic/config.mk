@@ -6,7 +6,7 @@ export DESIGN_NICKNAME = ocarect_ctrl
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(LOGIC_DIR)../rtl/ocarect_ctrl.sv
+export VERILOG_FILES = $(addprefix $(LOGIC_DIR)../rtl/,ocarect_ctrl.sv ocarect_gate.sv ocarect_seq.sv)
 export SDC_FILE = $(LOGIC_DIR)ocarect_ctrl.sdc
 
 export CORE_UTILIZATION = 30

@@ -55,6 +55,11 @@ for corner in slow fast; do
     grep "^logic-flow:" "$work/slack_$corner.log"
 done
 
+# Check that the gating netlist of the decks is the routed design's
+netlist=${SIGNOFF_NETLIST:-spice/ocarect_gate.spice}
+[ -f "$netlist" ] || { echo "logic-flow: no gating netlist $netlist"; exit 1; }
+python3 logic/gate_netlist.py "$results/6_final.v" "${SIGNOFF_DIR:-build/logic}/ocarect_gate.spice" --compare "$netlist"
+
 slow=$(sed -n 's/^slack_slow_ns = \(-\{0,1\}[0-9.]*\)$/\1/p' "$work/slack_slow.log")
 fast=$(sed -n 's/^slack_fast_ns = \(-\{0,1\}[0-9.]*\)$/\1/p' "$work/slack_fast.log")
 [ -n "$slow" ] && [ -n "$fast" ] || { echo "logic-flow: a slack could not be read"; exit 1; }

@@ -33,6 +33,116 @@ while rst_n is low. Because the ramp only rises inside a window, pwm can only fa
   source stepping, then the transient fallback, "trouble with node rst_n"). Loosening vntol from 1 uV to 10 uV
   in the global options let it converge, and the bench also starts the latches cleared with `.nodeset`.
 
+## Control logic in SystemVerilog
+
+The control logic is also written in synthesisable SystemVerilog (rtl/), for the stock OpenROAD flow of the
+PDK. The top module `ocarect_ctrl` holds two parts. `ocarect_gate` does everything that acts on ga, gb and
+saw_rst within a half-cycle, and `ocarect_seq` holds the hold-off flag and the skip histories. The only signal
+from `ocarect_seq` into `ocarect_gate` is `run`, the flag that the hold-off is over.
+
+Each gate is a flip-flop with an asynchronous clear. ga is set at the rise of ca when pwm is high, `run` is high
+and gb is low. Its clear is asserted once win_late is high and either pwm or ca is low, and at once while rst_n
+is low. win_late comes from the RC delay cell outside the logic, which delays NOT saw_rst by 1.5 to 3 ns on both
+edges, because synthesis cannot make that delay. A pwm that falls 0.1 ns after the rise of ca therefore still
+gives a pulse as long as the delay. gb is the mirror image on cb, and each gate's set term holds the other gate
+as an interlock.
+
+| Port | Direction | Description |
+|---|---|---|
+| ca, cb | input | recovered clocks, high while terminal A (B) is above vout |
+| pwm | input | PWM comparator output, high while vea is above the ramp |
+| rst_n | input | asynchronous reset, active low |
+| win_late | input | NOT saw_rst delayed 1.5 to 3 ns by the external RC cell |
+| trim_dn | input | down pulse of the sawtooth trim, 3.5 to 6 ns wide, 1 to 3 ns after a window closes |
+| ga, gb | output | gate commands to the level shifters |
+| saw_rst | output | NOT(ca OR cb), or 1 while rst_n is low |
+| light | output | high while at least one of the last 16 half-cycles was skipped |
+
+| Register | Clock | Reset value | Contents |
+|---|---|---|---|
+| ga, gb | ca, cb | 0 | gate commands |
+| run | trim_dn | 0 | hold-off over |
+| fired_a[7:0], fired_b[7:0] | ca, cb | 0 | pwm AND run at the last eight window starts of each side |
+
+### Hold-off
+
+After rst_n rises, ga and gb stay low until the first trim_dn pulse. At power-up the trim needs about 100
+half-cycles before the ramp reaches vtop, and only a ramp that reaches vtop guarantees that the error amplifier's
+clamp turns the PFET off before the window closes. The first down pulse is the first evidence of that, so it ends
+the hold-off. saw_rst keeps following the windows during the hold-off, so that the trim can acquire.
+
+A half-cycle is counted as skipped when pwm is low at the window start or the hold-off is on. Each side keeps its
+own 8-bit history, clocked by its own window, to avoid a generated clock, and light is high unless all 16 bits
+show conduction. Reset clears the histories, so light is 1 after reset.
+
+Note that the interlock is the only thing that keeps a gate off when the other window opens less than the
+win_late delay after its own. Later in a window the shared win_late already holds the other side's clear.
+
+### Timing constraints
+
+logic/ocarect_ctrl.sdc gives ca and cb as clocks of 73.746 ns, cb half a period after ca, and trim_dn as a clock
+of 36.873 ns with a source latency of 13 to 21 ns from the window start. A virtual clock `window` ticks at every
+window start. pwm falls 0.1 to 18 ns after it and rises 13 to 25 ns after it, once the sawtooth has reset.
+win_late rises 1.5 to 3 ns and falls 13.5 to 21 ns after it. ga, gb and saw_rst must follow an edge of ca or cb
+within 1.5 ns. A 5 % derate applies early and late.
+
+The exceptions are these:
+
+- The release of rst_n is asynchronous and is not timed. Every flop that it clears keeps its reset value after the
+  release, because the gates and the histories need `run`, and trim_dn, which sets `run`, cannot rise until a
+  window has closed after the release.
+- The paths from ca, cb and pwm into the clears are not timed. Only win_late falling (or rst_n) releases a clear:
+  pwm rises only outside windows, where the low ca holds the clear, and win_late is already low when ca rises.
+  The release by win_late is timed as recovery and removal against the next window.
+- light is a status level and has no clock.
+- The turn-off through a clear (pwm or win_late to ga) is not bounded in the timer, which leaves out the arcs
+  from a clear to Q by default. The transistor-level decks measure it.
+
+### Verification
+
+`make logic-sim` runs the self-checking testbench (logic/tb_ocarect_ctrl.sv) and the reset test
+(logic/tb_ocarect_reset.sv) in Icarus, first on the RTL and then with `ocarect_gate` replaced by the kit-cell
+netlist of spice/ocarect_gate.spice on the PDK's Verilog cell models. The testbench models the analog side: windows
+of 12 to 18 ns at 13.56 MHz, pwm falling at a random fraction of the window, 0.1 ns after its start, never, or
+already low, win_late as a transport delay of 2, 1.5 and 3 ns, a trim that first pulses after 100 windows, a reset in
+the middle of a pulse, a reset released inside a window, and windows that overlap by all but 1 ns. It checks
+every gate edge against a reference model, the interlock, the pulse length, saw_rst, the hold-off, and light against
+the last 16 half-cycles that the gates show, and ends with `failures = N`. The reset test starts with every flop
+unknown and prints `unknown_after_reset = N`, the output bits that are unknown at any nanosecond after reset is
+asserted.
+
+`make logic-flow` runs the stock flow (logic/config.mk) to a routed design in build/orfs and prints the
+detailed-route violations and the worst setup or hold slack at the slow and at the fast Liberty corner, each timed
+alone on the routed design with its extracted parasitics. The script stops with an error if a step fails or a
+figure cannot be read.
+
+| Figure | Result |
+|---|---|
+| testbench failures, RTL and kit-cell gating | 0 and 0, in 9894 checks each |
+| unknown output bits after reset | 0 |
+| route violations | 0 |
+| worst slack, slow corner (1.08 V, 125 C) | 0.309 ns (hold), setup 0.471 ns |
+| worst slack, fast corner (1.32 V, -40 C) | 0.129 ns (hold), setup 1.078 ns |
+| cells after routing, fill aside | 63, of which 19 flops |
+| time of `make logic-sim` | 0.5 s |
+| time of `make logic-flow` | 80 s of wall time, 76 s user and 17 s system CPU on 2 threads |
+
+The figures come from `signoff sim signoff/ocarectifier.toml logic_sim` and `logic_flow`. The planted fault
+tests/faults/gate_clear_without_delay.patch removes win_late from both clears, and the testbench then reports
+884 failures.
+
+### Gating netlist
+
+spice/ocarect_gate.spice is generated by logic/gate_netlist.py from the flow's 6_final.v. It holds the cells in
+the fan-in cone of ga, gb and saw_rst, cut at the primary inputs and at the Q of the hold-off register, with the
+buffers that the flow added on those nets. The cut is found by the register's instance name, `seq.run$_DFF_PN0_`,
+which Yosys derives from the RTL and the flow keeps, and not by net names, which the flow renames when it
+buffers. The generator stops if it finds no such register or more than one, if the cone reaches any other
+instance of `seq`, or if it misses an input. Nets of the cone that also drive the sequential part carry a
+capacitor equal to those pins at the typical corner. After a change to the RTL, run `make logic-flow` and then
+`make logic-gate`. The flow script stops with an error while the committed netlist differs from the routed
+design.
+
 ## Power stage
 
 - **Selector gate coupled to the terminal.** The selector gate first came from a replica diode with 3.7 uA and
