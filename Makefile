@@ -46,7 +46,7 @@ plot: doc/power_stage_layout.png
 doc/power_stage_layout.png: build/gds/power_stage.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/power_stage.gds $@
 
-test: build pytest layout pex signoff
+test: build pytest layout pex logic-cosim signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
 # A missed row still ends signoff sim with an error, so the demo judges only that the figures were printed.
@@ -60,7 +60,7 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # Control logic: Icarus benches, the stock flow, and the gating netlist of the decks
-.PHONY: logic-sim logic-flow logic-gate
+.PHONY: logic-sim logic-flow logic-gate logic-cosim cell-delays
 logic-sim:
 	bash logic/sim.sh
 
@@ -70,6 +70,17 @@ logic-flow:
 # Regenerate spice/ocarect_gate.spice from the last run of logic-flow
 logic-gate:
 	$(PYTHON) logic/gate_netlist.py build/orfs/results/ihp-sg13g2/ocarect_ctrl/base/6_final.v spice/ocarect_gate.spice
+
+# Compile the sequential part for the d_cosim instance of benches/ctrl_cosim.sp
+logic-cosim: build/logic/ocarect_seq_cosim.vvp
+
+build/logic/ocarect_seq_cosim.vvp: rtl/ocarect_seq.sv logic/ocarect_seq_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ -s ocarect_seq_cosim $^
+
+# Measure the kit flop and buffer delays that the cosimulation bridges use
+cell-delays:
+	bash logic/cell_delays.sh
 
 clean:
 	rm -rf build spec
