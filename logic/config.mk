@@ -26,5 +26,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(LOGIC_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(LOGIC_DIR)fastroute.tcl
 
-# Fill without decaps, whose Metal1 the router does not see
+# Fill without decaps, whose Metal1 shapes the router never sees, because fill is placed after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

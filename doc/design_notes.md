@@ -137,8 +137,8 @@ benches/ctrl_cosim.sp simulates the gating netlist on transistors together with 
 (spice/ocarect_delay.spice, the rppd and cap_cmim RC of the hand-written gating with its squaring inverters) and
 runs `ocarect_seq` in Icarus through ngspice's d_cosim (simulation "ivlng"). The wrapper
 logic/ocarect_seq_cosim.sv gives it one input vector {ca, cb, pwm, rst_n, trim_dn} and one output vector
-{run, light}, because the first node of a d_cosim vector is the top bit of the Verilog vector, and because the
-port order that vlnggen writes is not the order of the module. You must compile the wrapper with
+{run, light}, so that the order of the module's ports cannot matter. Note that the first node of a d_cosim vector
+is the top bit of the Verilog vector. You must compile the wrapper with
 `make logic-cosim` before the deck runs. The deck names it as $ROOT/build/logic/ocarect_seq_cosim.vvp, and
 signoff copies it into each run folder.
 
@@ -170,8 +170,8 @@ gives:
 | CPU time (s) | 243 |
 
 The CPU time is about 81 s a microsecond of carrier for the logic alone, against about 90 to 180 s for a
-whole-circuit run. The routed gating has 31 cells, where the hand-written one has 17, because the flow adds
-input, output and clock-tree buffers and a hold buffer on pwm.
+whole-circuit run. The routed gating has 31 cells and the delay cell three, where the hand-written gating has 17
+in all, because the flow adds input, output and clock-tree buffers and a hold buffer on pwm.
 
 ### Gating netlist
 
