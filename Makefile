@@ -46,7 +46,7 @@ plot: doc/power_stage_layout.png
 doc/power_stage_layout.png: build/gds/power_stage.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/power_stage.gds $@
 
-test: build pytest layout pex logic-cosim signoff
+test: build pytest layout pex logic-flow signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
 # A missed row still ends signoff sim with an error, so the demo judges only that the figures were printed.

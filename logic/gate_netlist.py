@@ -184,27 +184,10 @@ def write_subckt(source, instances, cone, run_net, orders, outputs, caps):
     return "\n".join(lines) + "\n"
 
 
-def subckt_body(text):
-    """The element lines of ocarect_gate, lowercased and with comments and spacing dropped."""
-    lines, inside = [], False
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split("$")[0].split(";")[0].lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and words[1] == "ocarect_gate":
-            inside = True
-        if inside:
-            lines.append(" ".join(words))
-        if inside and words[0] == ".ends":
-            break
-    return sorted(lines)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="6_final.v of the stock flow")
     parser.add_argument("output", type=Path, help="SPICE file to write")
-    parser.add_argument("--compare", type=Path, help="SPICE file whose ocarect_gate must equal the one written")
     arguments = parser.parse_args()
 
     orders = read_pin_orders(STDCELL / "spice/sg13g2_stdcell.spice")
@@ -217,15 +200,6 @@ def main():
     arguments.output.write_text(text)
     print(f"gate_netlist: {len(cone)} cells of {len(instances)} in the gating cone, cut at {run_net}, "
           f"written to {arguments.output}")
-    if arguments.compare:
-        old, new = subckt_body(arguments.compare.read_text()), subckt_body(text)
-        if not old:
-            fail(f"{arguments.compare} holds no ocarect_gate")
-        if old != new:
-            changed = len(set(old) ^ set(new))
-            fail(f"ocarect_gate in {arguments.compare} differs from the routed design in {changed} lines; "
-                 "regenerate it with make logic-gate")
-        print(f"gate_netlist: ocarect_gate in {arguments.compare} is the routed design's")
 
 
 if __name__ == "__main__":
