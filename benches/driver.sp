@@ -11,6 +11,8 @@
 .param tshort=1.5n
 .param tb={per/2}
 .param tr=0.2n
+.param currents=1
+.csparam currents_run={currents}
 
 * carrier and tank
 vcar sa sb sin(0 {amp} {freq})
@@ -153,6 +155,8 @@ if p4 > vpair_max_v
 end
 echo "vpair_max_v = $&vpair_max_v"
 
+* The currents below need a second transient; a run that only wants the delays sets currents=0.
+if currents_run > 0
 * Rerun with the vmax pin held 50 mV above the highest terminal of the first run, so that the selectors stay off and
 * the rail's ammeter carries what the level shifters and drivers draw. The reference's static current is taken
 * from a quiet stretch of period 3 and subtracted.
@@ -188,6 +192,7 @@ let t6 = 6*per
 meas tran ioff_max max ioff from=$&t5h to=$&t6
 let off_peak_ma = ioff_max*1e3
 echo "off_peak_ma = $&off_peak_ma"
+end
 rusage totaltime
 .endc
 

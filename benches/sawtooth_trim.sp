@@ -93,7 +93,8 @@ let vctl_v = vctl_end
 let vbase_v = vbase_avg
 let latch_decide_ns = decide_worst / 1e-9
 let saw_hold_ns = hold_worst / 1e-9
-print saw_top_err_mv trim_settle_cycles idd_ua vctl_v vbase_v latch_decide_ns saw_hold_ns
+let vtop_v = v(vtop)[length(v(vtop)) - 1]
+print saw_top_err_mv trim_settle_cycles idd_ua vctl_v vbase_v vtop_v latch_decide_ns saw_hold_ns
 rusage time
 .endc
 

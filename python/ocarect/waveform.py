@@ -9,10 +9,11 @@ class WaveformError(ValueError):
     """A waveform that is missing, garbled or too short to measure."""
 
 
-def read_table(path, needed=()):
+def read_table(path, needed=(), axis="time"):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: array}.
 
-    Names are lower case, as ngspice writes them. Every column in needed must be there.
+    Names are lower case, as ngspice writes them. Every column in needed must be there. An AC file's frequency
+    column is given as axis="frequency" and is returned under "time".
     """
     path = Path(path)
     if not path.is_file():
@@ -20,7 +21,7 @@ def read_table(path, needed=()):
     lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("#")]
     if len(lines) < 3:
         raise WaveformError(f"{path}: no data")
-    names = [name.lower() for name in lines[0].split()]
+    names = ["time" if name.lower() == axis else name.lower() for name in lines[0].split()]
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
@@ -35,7 +36,7 @@ def read_table(path, needed=()):
 def check(table, needed, where="waveform"):
     """Fail on a missing column, a non-finite value or a time axis that does not rise."""
     if "time" not in table:
-        raise WaveformError(f"{where}: no time column")
+        raise WaveformError(f"{where}: no time or frequency column")
     absent = [name for name in needed if name not in table]
     if absent:
         raise WaveformError(f"{where}: missing {', '.join(absent)}")

@@ -1,0 +1,42 @@
+* Rectifier with its error voltage taken from the bench
+.subckt ocarect_open rfa rfb vout vdd vref rst_n vss veain
+
+* power path
+xps rfa rfb vout vmax ga gb vdd vss power_stage
+
+* clock recovery, one comparator a terminal
+xcra rfa vout ca ib0 vdd vss clkrec
+xcrb rfb vout cb ib1 vdd vss clkrec
+
+* Hold vea from the bench through about the OTA's output resistance
+* The error amplifier stays, so vout carries its divider, but its output only drives a copy of the vea wire.
+xsaw saw_rst vbase vtop saw ib3 vdd vss sawtooth
+xea vout vref vea_ota ib4 vdd vss erramp
+rhold veain vea 2k
+xpwm vea saw pwm ib2 vdd vss pwmcmp
+xctrl ca cb pwm rst_n ga gb saw_rst vdd vss ocarect_ctrl
+
+* bias and sawtooth levels from VREF
+xbias vref ib0 ib1 ib2 ib3 ib4 vbase vtop vdd vss bias
+
+* wire loads of the top level
+xw_ca ca vss cparasitic c=15f
+xw_cb cb vss cparasitic c=15f
+xw_pwm pwm vss cparasitic c=10f
+xw_ga ga vss cparasitic c=20f
+xw_gb gb vss cparasitic c=20f
+xw_sawrst saw_rst vss cparasitic c=10f
+xw_saw saw vss cparasitic c=10f
+xw_vea vea vss cparasitic c=10f
+xw_veaota vea_ota vss cparasitic c=10f
+xw_vbase vbase vss cparasitic c=20f
+xw_vtop vtop vss cparasitic c=20f
+xw_ib0 ib0 vss cparasitic c=30f
+xw_ib1 ib1 vss cparasitic c=30f
+xw_ib2 ib2 vss cparasitic c=20f
+xw_ib3 ib3 vss cparasitic c=20f
+xw_ib4 ib4 vss cparasitic c=20f
+xw_senseb rfb vss cparasitic c=30f
+xw_sensea rfa vss cparasitic c=30f
+xw_sensevout vout vss cparasitic c=60f
+.ends ocarect_open

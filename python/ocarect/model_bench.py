@@ -1,0 +1,255 @@
+"""Model benches: the averaged model fitted at this corner and compared with the transistors.
+
+    python -m ocarect.model_bench loop     sweep_err_pct, pm_40u_deg, pm_10m_deg
+    python -m ocarect.model_bench step     undershoot_err_pct
+
+Run under signoff, which sets the corner's header and netlist. Every figure printed comes from the averaged
+model, fitted to transistor runs made here at the same corner.
+"""
+
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, post, spice
+from .waveform import WaveformError, read_table, window, average
+
+AMP = 3.3
+CARRIER = 13.56e6
+COUT = 1e-6
+SWEEP_LOAD = 125.0
+SWEEP_DWELL = 1.1e-6
+SWEEP_HOLD = 0.1e-6
+HELD_DWELL = 0.35e-6
+LOOP_TARGETS = (2.5, 2.6, 2.7)
+HELD_TARGETS = (2.5, 2.7)
+SETTLE_WINDOW = 0.4e-6
+RS_GUESS = 5.0
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def block_figures(folder, window_s):
+    """Run the block benches whose figures set the model, and return them."""
+    decks = {
+        "erramp_ac": ("benches/erramp_ac.sp", {}),
+        "erramp_tf": ("benches/erramp_tf.sp", {}),
+        "pwmcmp_delay": ("benches/pwmcmp_delay.sp", {}),
+        "clkrec_delay": ("benches/clkrec_delay.sp", {"amp": AMP}),
+        "driver": ("benches/driver.sp", {"amp": AMP, "currents": 0}),
+        "ctrl_gating": ("benches/ctrl_gating.sp", {}),
+        "sawtooth_trim": ("benches/sawtooth_trim.sp", {"window": window_s}),
+        "skip_threshold": ("benches/skip_threshold.sp", {"window": window_s}),
+    }
+    figures = {}
+    for name, (deck, params) in decks.items():
+        run_folder = spice.prepare(deck, Path(folder) / name, params)
+        values, cpu = spice.run(run_folder)
+        say(f"{name}: {len(values)} figures, {cpu:.0f} s CPU")
+        figures[name] = values
+        figures[name + ".folder"] = run_folder
+    return figures
+
+
+def need(figures, bench, name):
+    value = figures.get(bench, {}).get(name)
+    if value is None or not np.isfinite(value):
+        raise spice.SimulationError(f"{bench} printed no {name}")
+    return value
+
+
+def error_amp(figures):
+    """Fit Kp, the integral zero and the GBW to the erramp's own vea / vout, with its DC gain."""
+    table = read_table(Path(figures["erramp_tf.folder"]) / "erramp_tf.dat", ("vea_re", "vea_im"), axis="frequency")
+    freq = table["time"]
+    measured = -(table["vea_re"] + 1j * table["vea_im"])
+    alpha = need(figures, "erramp_tf", "alpha")
+    gain = 10 ** (need(figures, "erramp_ac", "gain_db") / 20)
+    base = model.ErrorAmp(alpha=alpha, kp=20, tau_z=5e-6, gain=gain,
+                          gbw=need(figures, "erramp_ac", "gbw_mhz") * 1e6, vref=0.8, vea_max=np.inf,
+                          rdiv=need(figures, "erramp_tf", "rdiv_kohm") * 1e3)
+    fitted, worst = model.fit_error_amp(base, freq, measured)
+    say(f"error amplifier: alpha {alpha:.4f}, Kp {fitted.kp:.2f}, zero {1 / (2 * np.pi * fitted.tau_z) / 1e3:.1f} kHz, "
+        f"GBW {fitted.gbw / 1e6:.1f} MHz, DC gain {20 * np.log10(gain):.1f} dB, fit within {worst:.1f} %")
+    return fitted
+
+
+def plant_from(figures, amp):
+    """The rectifier's timing and ramp from the block benches; Rs is left at a guess for the fit."""
+    rise = need(figures, "clkrec_delay", "clkrec_rise_ns") * 1e-9
+    fall = need(figures, "clkrec_delay", "clkrec_fall_ns") * 1e-9
+    gate_on = need(figures, "driver", "d_on_ns") * 1e-9
+    gate_off = need(figures, "driver", "d_off_ns") * 1e-9
+    pwm = need(figures, "pwmcmp_delay", "pwmcmp_fall_ns") * 1e-9
+    shortest = need(figures, "ctrl_gating", "min_pulse_ns") * 1e-9
+    # the ramp base as the PWM comparator sees it at the window start
+    vbase = need(figures, "sawtooth_trim", "vbase_v") + need(figures, "skip_threshold", "skip_offset_mv") * 1e-3
+    vtop = need(figures, "sawtooth_trim", "vtop_v") + need(figures, "sawtooth_trim", "saw_top_err_mv") * 1e-3
+    plant = model.Rectifier(amp=amp, carrier=CARRIER, rs=RS_GUESS, d_on=rise + gate_on,
+                            d_off=rise + pwm + gate_off, d_window=fall - rise,
+                            t_min=shortest + gate_off - gate_on, vbase=vbase, vtop=vtop)
+    say(f"rectifier: d_on {plant.d_on * 1e9:.2f} ns, d_off {plant.d_off * 1e9:.2f} ns, window "
+        f"{plant.d_window * 1e9:+.2f} ns, shortest conduction {plant.t_min * 1e9:.2f} ns, skip threshold "
+        f"{vbase:.4f} V, ramp end {vtop:.4f} V")
+    return plant
+
+
+def sweep_levels(plant, targets, rload):
+    """vea levels that put the plant at the target outputs."""
+    return [model.vea_for(plant, target, target / rload) for target in targets]
+
+
+def padded(values):
+    return list(values) + [values[-1]] * (3 - len(values))
+
+
+def held_point(folder, plant, target, vctl_start, rload=SWEEP_LOAD):
+    """One open-loop point with vout held at target by the bench servo: vea, the load that would settle there, vout.
+
+    With vout held, the rectifier's average current is the load's less the servo's, and it settles within a few
+    periods, so this point sets the start of the sweep.
+    """
+    vea = sweep_levels(plant, [target], rload)[0]
+    params = {"amp": plant.amp, "rload": rload, "vctl_start": vctl_start, "levels": 1, "dwell": HELD_DWELL,
+              "hold": HELD_DWELL - 2e-9, "vea1": vea, "vea2": vea, "vea3": vea, "vout1": target, "vout2": target,
+              "vout3": target}
+    run_folder = spice.prepare("benches/openloop.sp", Path(folder), params)
+    _, cpu = spice.run(run_folder)
+    table = read_table(run_folder / "openloop.dat", ("v(vout)", "v(xdut.vea)", "v(target)", "v(cut)"))
+    stop = HELD_DWELL - 2e-9
+    part = window(table, stop - 2 / CARRIER, stop)
+    if np.min(part["v(cut)"]) < 0.5:
+        raise spice.SimulationError("the servo let go of vout inside the held point's window")
+    servo = 10 * part["v(cut)"] * (part["v(target)"] - part["v(vout)"])
+    vout = average(part["time"], part["v(vout)"])
+    own = vout / rload - average(part["time"], servo)
+    if own <= 0:
+        raise spice.SimulationError(f"the rectifier gives {own * 1e3:.3f} mA at the held point")
+    held = average(part["time"], part["v(xdut.vea)"])
+    say(f"held point: vea {held:.4f} V, vout {vout:.4f} V, rectifier {own * 1e3:.3f} mA, {cpu:.0f} s CPU")
+    return held, vout / own, vout
+
+
+def open_loop(folder, plant, targets, vctl_start, rload=SWEEP_LOAD):
+    """The open-loop transistor sweep: vea held at each level in turn, 10 nF on VOUT.
+
+    The servo holds vout at the plant's expected output for the first SWEEP_HOLD of each level and then lets it
+    go. A point counts once its straight-line trend over the last SETTLE_WINDOW moves by less than the 2 mV that
+    every steady-state bench allows.
+    """
+    levels = sweep_levels(plant, targets, rload)
+    params = {"amp": plant.amp, "rload": rload, "vctl_start": vctl_start, "levels": len(levels),
+              "dwell": SWEEP_DWELL, "hold": SWEEP_HOLD}
+    params.update({f"vea{k + 1}": value for k, value in enumerate(padded(levels))})
+    params.update({f"vout{k + 1}": value for k, value in enumerate(padded(list(targets)))})
+    run_folder = spice.prepare("benches/openloop.sp", Path(folder) / "openloop", params)
+    _, cpu = spice.run(run_folder)
+    say(f"open-loop sweep: {len(levels) * SWEEP_DWELL * 1e6:.1f} us of carrier, {cpu:.0f} s CPU")
+    table = read_table(run_folder / "openloop.dat", ("v(vout)", "v(xdut.vea)"))
+    points = []
+    for index in range(len(levels)):
+        stop = (index + 1) * SWEEP_DWELL
+        # straight-line trend over the last SETTLE_WINDOW, as the steady-state benches take it
+        last = window(table, stop - SETTLE_WINDOW, stop)
+        vout, drift = measure.level_and_drift(last["time"], last["v(vout)"])
+        held = average(last["time"], last["v(xdut.vea)"])
+        say(f"point {index + 1}: vea {held:.4f} V, {rload:g} ohm, vout {vout:.4f} V (expected "
+            f"{targets[index]:.4f} V), drift {drift * 1e3:+.2f} mV over the last {SETTLE_WINDOW * 1e6:g} us")
+        if abs(drift) >= post.DRIFT_LIMIT:
+            raise spice.SimulationError(f"open-loop point {index + 1} has not settled: vout drifts "
+                                        f"{drift * 1e3:+.2f} mV, not under {post.DRIFT_LIMIT * 1e3:g} mV")
+        points.append((held, rload, vout))
+    return points, cpu
+
+
+def fitted_plant(folder, amp, targets):
+    """The plant at this corner: Rs and the conduction tail from two held points, then from the sweep if asked."""
+    window_s = model.Rectifier(amp=amp, carrier=CARRIER, rs=1, d_on=0, d_off=0, d_window=0, t_min=0,
+                               vbase=0, vtop=1).window(2.5)
+    figures = block_figures(Path(folder) / "blocks", window_s)
+    plant = plant_from(figures, amp)
+
+    # start the ramp trim where the sawtooth's own bench settled it for this window
+    vctl = need(figures, "sawtooth_trim", "vctl_v")
+    held = [held_point(Path(folder) / f"held_{k + 1}", plant, target, vctl) for k, target in enumerate(HELD_TARGETS)]
+    plant, _ = model.fit(plant, held, RS_GUESS)
+    say(f"from the held points: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
+    worst = None
+    if targets:
+        points, _ = open_loop(folder, plant, targets, vctl)
+        plant, worst = model.fit(plant, points, plant.rs)
+        say(f"from the sweep: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
+        for vea, rload, vout in points:
+            say(f"  vea {vea:.4f} V: transistors {vout:.4f} V, model {plant.vout_resistive(vea, rload):.4f} V")
+    return plant, error_amp(figures), worst, figures
+
+
+def loop(folder):
+    plant, amp_model, worst, _ = fitted_plant(folder, AMP, LOOP_TARGETS)
+    freq = np.logspace(2, 8, 1200)
+    heavy, regime_10m = model.loop_gain(plant, amp_model, 2.5, 10e-3, COUT, freq)
+    pm_10m, fc_10m = model.phase_margin(freq, heavy)
+    light, regime_40u = model.loop_gain(plant, amp_model, 2.5, 40e-6, COUT, freq)
+    pm_40u, fc_40u = model.phase_margin(freq, light)
+    say(f"smallest packet {plant.packet(2.5) * 1e12:.0f} pC; 10 mA served by {regime_10m}, crossover "
+        f"{fc_10m / 1e3:.0f} kHz; 40 uA served by {regime_40u}, crossover {fc_40u / 1e3:.1f} kHz")
+    np.savetxt(Path(folder) / "loop_gain.dat", np.column_stack([freq, np.abs(heavy), np.angle(heavy, deg=True),
+               np.abs(light), np.angle(light, deg=True)]), header="freq mag_10m deg_10m mag_40u deg_40u")
+    print("source = averaged model, fitted to this corner's transistor sweep and block benches")
+    print(f"sweep_err_pct = {worst:.3f}")
+    print(f"pm_40u_deg = {pm_40u:.2f}")
+    print(f"pm_10m_deg = {pm_10m:.2f}")
+
+
+def step_load(t, at=0.5e-6):
+    """The load of the transistor step: 40 uA, then 10 mA after a 100 ns edge."""
+    return 40e-6 + (10e-3 - 40e-6) * min(max((t - at) / 0.1e-6, 0.0), 1.0)
+
+
+def model_step_run(folder, plant, amp_model, vea_start):
+    """The model's step, started as the transistor bench starts: vout at its level, vea at the ramp base."""
+    times, vouts, _ = model.simulate(plant, amp_model, COUT, step_load, 1.9e-6, 2.5, vea_start)
+    table = np.column_stack([times, vouts, [step_load(t) for t in times]])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "step.dat", table, header="time v(vout) i(vload)", comments="")
+    return folder
+
+
+def step(folder):
+    plant, amp_model, _, figures = fitted_plant(folder, AMP, ())
+    run_folder = spice.prepare("benches/step.sp", Path(folder) / "step", {"amp": AMP})
+    _, cpu = spice.run(run_folder)
+    say(f"transistor step: {cpu:.0f} s CPU")
+    measured = post.step(run_folder)["undershoot_mv"]
+    # the bench starts vea at vbase as its operating point finds it, before the resets lift it
+    start = need(figures, "skip_threshold", "vbase_rest_v")
+    predicted = post.step(model_step_run(Path(folder) / "model_step", plant, amp_model, start))["undershoot_mv"]
+    error = abs(predicted - measured) / measured * 100
+    say(f"undershoot: transistors {measured:.2f} mV, model {predicted:.2f} mV")
+    print("source = averaged model against this corner's transistor step")
+    print(f"undershoot_err_pct = {error:.2f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "step"):
+        print(__doc__)
+        return 2
+    _, _, folder = spice.signoff_files()
+    begin = time.time()
+    try:
+        {"loop": loop, "step": step}[argv[1]](Path(folder))
+    except (spice.SimulationError, WaveformError, ValueError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        return 1
+    say(f"done in {time.time() - begin:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,133 @@
+"""Averaged model: charge, fit, loop margin and bad inputs."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from ocarect import model, model_bench
+from ocarect.waveform import WaveformError
+
+PLANT = model.Rectifier(amp=3.3, carrier=13.56e6, rs=4.2, d_on=1.7e-9, d_off=3.5e-9, d_window=0.2e-9,
+                        t_min=2.8e-9, vbase=0.105, vtop=0.496)
+AMP = model.ErrorAmp(alpha=0.32, kp=20, tau_z=5.3e-6, gain=1400, gbw=60e6, vref=0.8, vea_max=np.inf,
+                     rdiv=250e3)
+
+
+def test_charge_matches_the_integral_of_the_source_current():
+    vout, vea = 2.5, 0.2
+    start, length = PLANT.conduction(vout, vea)
+    t = np.linspace(start, start + length, 20001)
+    current = (PLANT.amp * np.sin(PLANT.omega * t) - vout) / PLANT.rs
+    assert PLANT.charge(vout, vea) == pytest.approx(np.trapezoid(current, t), rel=1e-6)
+    assert PLANT.current(vout, vea) == pytest.approx(2 * PLANT.carrier * PLANT.charge(vout, vea))
+
+
+def test_conduction_follows_the_command_and_the_shortest_pulse():
+    window = PLANT.window(2.5)
+    assert window == pytest.approx((np.pi - 2 * np.arcsin(2.5 / 3.3)) / PLANT.omega)
+    _, half = PLANT.conduction(2.5, PLANT.vbase + 0.25 * (PLANT.vtop - PLANT.vbase))
+    assert half == pytest.approx(0.25 * (window + PLANT.d_window) + PLANT.d_off - PLANT.d_on)
+    assert PLANT.conduction(2.5, PLANT.vbase + 1e-4)[1] == pytest.approx(PLANT.t_min)
+    assert PLANT.charge(2.5, PLANT.vbase - 1e-3) == 0.0
+
+
+def test_output_falls_with_load_and_rises_with_vea():
+    assert PLANT.vout_resistive(0.2, 200) < PLANT.vout_resistive(0.2, 400)
+    assert PLANT.vout_resistive(0.15, 200) < PLANT.vout_resistive(0.2, 200)
+
+
+def test_fit_recovers_a_known_source_resistance_and_tail():
+    truth = replace(PLANT, d_off=PLANT.d_off + 0.6e-9)
+    points = [(vea, 200.0, truth.vout_resistive(vea, 200.0)) for vea in (0.14, 0.17, 0.2)]
+    fitted, worst = model.fit(replace(PLANT, rs=8.0), points, guess=8.0)
+    assert fitted.rs == pytest.approx(4.2, rel=1e-3)
+    assert fitted.d_off == pytest.approx(truth.d_off, abs=2e-12)
+    assert worst < 1e-3
+
+
+def test_fit_of_one_point_moves_only_the_resistance():
+    point = [(0.17, 200.0, PLANT.vout_resistive(0.17, 200.0))]
+    fitted, _ = model.fit(replace(PLANT, rs=8.0), point, guess=8.0)
+    assert fitted.rs == pytest.approx(4.2, rel=1e-4)
+    assert fitted.d_off == PLANT.d_off
+
+
+def test_fit_reports_the_worst_point_in_percent():
+    points = [(vea, 200.0, PLANT.vout_resistive(vea, 200.0)) for vea in (0.14, 0.17, 0.2)]
+    points[1] = (0.17, 200.0, points[1][2] * 1.10)
+    _, worst = model.fit(PLANT, points)
+    assert 3 < worst < 10
+
+
+@pytest.mark.parametrize("points", [[], [(0.2, 200.0)], [(0.2, 200.0, float("nan"))], [(0.2, -200.0, 2.5)]])
+def test_fit_fails_on_a_missing_or_garbled_sweep(points):
+    with pytest.raises(ValueError):
+        model.fit(PLANT, points)
+
+
+@pytest.mark.parametrize("pole_ratio,margin", [(1.0, 45.0), (3.0, 90 - np.degrees(np.arctan(1 / 3))),
+                                                (1e6, 90.0)])
+def test_phase_margin_of_a_known_loop(pole_ratio, margin):
+    crossover = 2 * np.pi * 100e3
+    freq = np.logspace(3, 8, 2000)
+    s = 2j * np.pi * freq
+    pole = pole_ratio * crossover
+    # scale so that |T| = 1 exactly at the crossover
+    gain = crossover * np.sqrt(1 + (crossover / pole) ** 2)
+    loop = gain / s / (1 + s / pole)
+    found, at = model.phase_margin(freq, loop)
+    assert found == pytest.approx(margin, abs=1.0)
+    assert at == pytest.approx(100e3, rel=0.02)
+
+
+def test_phase_margin_fails_without_a_crossing():
+    freq = np.logspace(3, 6, 100)
+    with pytest.raises(ValueError):
+        model.phase_margin(freq, np.full(len(freq), 10.0 + 0j))
+    with pytest.raises(ValueError):
+        model.phase_margin(freq, np.full(len(freq), np.nan + 0j))
+
+
+def test_error_amp_gain_is_kp_alpha_between_zero_and_pole():
+    response = AMP.response([1e6 / 3])
+    assert abs(response[0]) == pytest.approx(AMP.kp * AMP.alpha, rel=0.05)
+    assert abs(AMP.response([100.0])[0]) > 10 * AMP.kp * AMP.alpha
+
+
+def test_error_amp_fit_recovers_its_own_response():
+    freq = np.logspace(1, 7, 121)
+    measured = AMP.response(freq)
+    fitted, worst = model.fit_error_amp(replace(AMP, kp=12, tau_z=2e-6, gbw=30e6), freq, measured)
+    assert fitted.kp == pytest.approx(20, rel=1e-3)
+    assert fitted.tau_z == pytest.approx(5.3e-6, rel=1e-3)
+    assert worst < 0.1
+
+
+def test_skip_loop_has_the_integral_crossover():
+    freq = np.logspace(2, 8, 1500)
+    loop, rate = model.loop_gain_skip(PLANT, AMP, 2.5, 40e-6, freq)
+    assert model.loop_gain(PLANT, AMP, 2.5, 40e-6, 1e-6, freq)[1] == "skip"
+    assert model.loop_gain(PLANT, AMP, 2.5, 10e-3, 1e-6, freq)[1] == "width"
+    assert rate == pytest.approx((40e-6 + 2.5 / AMP.rdiv) / PLANT.packet(2.5))
+    margin, at = model.phase_margin(freq, loop)
+    assert at == pytest.approx(1 / (2 * np.pi * AMP.tau_z), rel=0.2)
+    assert 45 < margin < 90
+
+
+def test_skip_loop_refuses_a_load_served_by_width():
+    with pytest.raises(ValueError):
+        model.loop_gain_skip(PLANT, AMP, 2.5, 20e-3, np.logspace(2, 8, 10))
+
+
+def test_step_simulation_droops_by_the_charge_balance():
+    # no packet at all: vout falls by the load's charge on the capacitor
+    dead = replace(PLANT, vbase=10.0, vtop=11.0)
+    times, vouts, _ = model.simulate(dead, AMP, 1e-6, lambda t: 1e-3, 1e-6, 2.5, 0.1)
+    expected = 2.5 - (1e-3 + 2.5 / AMP.rdiv) * times[-1] / 1e-6
+    assert vouts[-1] == pytest.approx(expected, abs=2e-4)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        model_bench.read_table(tmp_path / "openloop.dat", ("v(vout)",))

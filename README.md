@@ -86,14 +86,16 @@ that the whole circuit simulates the layout at the schematic's cost.
 
 ## Using it
 
-You need the machine's `signoff` command, ngspice, Magic, Netgen, a Python with the `klayout` module in
-`$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff is the project's sign-off tool: it runs the
+You need the machine's `signoff` command, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, a Python with the `klayout` module in `$PYTHON_EXE`, and the IHP SG13G2
+PDK under `$PDK_ROOT`. signoff is the project's sign-off tool: it runs the
 benches at every corner and holds each figure to the specification. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
 open items in `signoff/pending`.
 
     make demo     # the whole circuit at the typical corner, 3.3 V amplitude and 10 mA: VOUT, efficiency, control power
-    make test     # build, pytest, the power stage layout and its extraction, then signoff run on every configuration
+    make test     # build, pytest, the power stage layout and its extraction, the logic's flow, then signoff run on every configuration
+    make logic-sim logic-flow   # the control logic's Icarus benches, and the stock OpenROAD flow
 
 CI runs `.ci/run`, which installs the packages, runs `make test` and prints `signoff/pending`.
 
@@ -104,7 +106,9 @@ CI runs `.ci/run`, which installs the packages, runs `make test` and prints `sig
 | spice/ | one block a file, and the top level `ocarect.spice` that the benches include |
 | layout/ | the power stage's layout script (`make layout`), the merge of its extracted fingers (`make pex`) and its picture (`make plot`) |
 | benches/ | ngspice testbenches, one a bench of `signoff/ocarectifier.toml`; `rectifier.inc` and `level.inc` are the whole-circuit surroundings and the level search that every whole-circuit bench shares |
-| python/ocarect/ | measurements of the whole-circuit benches (efficiency, droop, settling, ripple, stress) |
+| python/ocarect/ | measurements of the whole-circuit benches (efficiency, droop, settling, ripple, stress), the averaged model (`model.py`) and its benches (`model_bench.py`) |
+| rtl/ | the control logic in SystemVerilog |
+| logic/ | the logic's testbench and reset test (`make logic-sim`), its stock-flow script (`make logic-flow`) and the generator of the routed gating netlist |
 | tests/ | pytest tests of the measurements, on synthetic waveforms in tests/cases/ |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn power stage), the locked limits and the open items |
 | crossings/ | block benches at the crossings of the specification's ranges, outside CI (`make crossings`) |

@@ -151,7 +151,8 @@ with 100 ps input edges:
 | d_cosim delay | sg13g2_dfrbpq_1 clock to Q, 10 fF | 192 ps | 184 ps (188 ps used) |
 | dac_bridge ramp | sg13g2_buf_1 output, 10 to 90 %, 20 fF | 131 ps | 98 ps |
 
-The deck runs 3 us of carrier with windows of 15 ns, a reset released inside the first B window, a repeating
+The deck is not in the sign-off configuration, because no row reads it yet and it costs about 240 s of CPU a
+corner. It was run with a temporary [[bench]] entry. It runs 3 us of carrier with windows of 15 ns, a reset released inside the first B window, a repeating
 pwm pattern with falls from 0.3 to 12 ns into the window, one skipped half-cycle in eight except between 1.6 and
 2.6 us, and trim pulses from the 27th window on. `signoff sim signoff/ocarectifier.toml ctrl_cosim --corner tt`
 gives:
@@ -171,7 +172,8 @@ gives:
 
 The CPU time is about 81 s a microsecond of carrier for the logic alone, against about 90 to 180 s for a
 whole-circuit run. The routed gating has 31 cells and the delay cell three, where the hand-written gating has 17
-in all, because the flow adds input, output and clock-tree buffers and a hold buffer on pwm.
+in all, because the flow adds input, output and clock-tree buffers and a hold buffer on pwm. The whole circuit
+still runs the hand-written gating for that reason (see signoff/pending, logic_whole_circuit).
 
 ### Gating netlist
 
@@ -182,8 +184,51 @@ which Yosys derives from the RTL and the flow keeps, and not by net names, which
 buffers. The generator stops if it finds no such register or more than one, if the cone reaches any other
 instance of `seq`, or if it misses an input. Nets of the cone that also drive the sequential part carry a
 capacitor equal to those pins at the typical corner. After a change to the RTL, run `make logic-flow` and then
-`make logic-gate`. The flow script stops with an error while the committed netlist differs from the routed
-design.
+`make logic-gate`. `make logic-flow` also writes the netlist of the fresh route to build/logic, and signoff's
+rebuilt check fails while the committed file differs from it.
+
+## Averaged model
+
+python/ocarect/model.py is the averaged model of the rectifier and its loop. Each half-cycle the conducting PFET
+joins a source V0 sin(wt) behind Rs to VOUT from t1 to t1 + dt, and passes the charge of the closed-form relation
+of Talla and Smith (section II). Conduction starts d_on after the terminal crosses VOUT (clock recovery rise plus
+driver turn-on) and lasts the commanded fraction of the ca window plus d_off - d_on (PWM comparator and driver
+turn-off). A half-cycle that starts with vea at or below the skip threshold passes nothing, and one that conducts
+lasts at least the shortest gate pulse. The error amplifier is a single-pole OTA around the divider and the
+type-II network. Two uses follow:
+
+- **Loop gain.** At 10 mA, where every half-cycle conducts, the loop gain is the plant's gain from vea to current
+  times the error amplifier's response times the output impedance, with a quarter-period sampling delay. At
+  40 uA the loop skips, and the proportional path closes a fast threshold loop. It is taken as a first-order lag
+  of half the mean packet interval, and the integral path closes around it as 1/(s Rint Cint). The model checks
+  which regime a load is in from the smallest packet.
+- **Step.** A half-cycle by half-cycle transient decides each packet from vea at the window's start and
+  integrates the error amplifier's states in between.
+
+`model_loop` and `model_step` (python/ocarect/model_bench.py) are command benches. At each corner they run the
+block benches for the model's parameters (erramp_ac and erramp_tf for the divider ratio, Kp, the integral zero,
+the GBW and the DC gain; clkrec_delay, pwmcmp_delay, driver and ctrl_gating for the delays and the shortest pulse;
+sawtooth_trim for the ramp ends; skip_threshold for the skip threshold), then fit the plant to open-loop transistor
+runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125 ohm load).
+
+- Two points with vout held by the bench servo at 2.5 and 2.7 V give Rs and the conduction tail, the conduction
+  that outlasts the measured turn-off while the PFET's gate rises through its threshold. With vout held, the
+  rectifier's own current is the load's less the servo's, and it settles within a few periods.
+- `model_loop` then steps vea through three levels that the fitted model puts at 2.5, 2.6 and 2.7 V. The servo holds
+  vout at that level for the first 0.1 us of each and then lets it go for 1 us. A point counts only if VOUT's
+  straight-line trend over its last 0.4 us moves by less than 2 mV, the limit of every steady-state bench. The
+  plant is fitted again to these settled points, and sweep_err_pct is the worst error of the model against them.
+- `model_step` runs the transistor `step` bench at 3.3 V and the model from the same start: VOUT at its level and
+  vea at vbase as the bench's operating point finds it, 5 to 6 mV below vbase in operation, because each sawtooth
+  reset lifts the passive tap.
+
+| Failure met while fitting | Cause | Fix |
+|---|---|---|
+| points near the shortest pulse drifted 1.5 mV a period after 1.4 us | with a short conduction the rectifier is nearly a current source, so VOUT approaches with up to RL times 10 nF (2 us at 200 ohm) | 125 ohm, so every point conducts 5 ns or more |
+| ss_cold and ff_hot points still moving 6 to 13 mV a period | the trim started at 0.44 V, 100 mV from its settled value at ff_hot, and took 30 half-cycles | start vctl where the sawtooth's own bench settled it for the window |
+| points started 30 to 80 mV from their level | the guessed Rs (5 ohm) and no tail | fit Rs and the tail first to two held points, and hold vout at the expected level at the start of each |
+| the model's undershoot 24 % below the transistors' at tt | the model fired at vbase and started vea at its threshold, while the PWM comparator needs 12 mV (tt) to 23 mV (ff_hot) above vbase at the window start, and the bench starts vea 5.7 mV below the lifted vbase | skip_threshold measures the threshold, and the model starts vea where the bench does |
+| per-period means wandered by 2 mV at ss_cold | the trim's dither on 10 nF | judge a point by its straight-line trend over 0.4 us |
 
 ## Power stage
 
