@@ -26,7 +26,7 @@ def post_in(tmp_path, bench, monkeypatch, capsys):
     values = {}
     for line in printed.splitlines():
         name, _, value = line.partition(" = ")
-        if value and not line.startswith("Error"):
+        if value and not line.startswith(("Error", "unsettled")):
             values[name] = float(value)
     return code, values, printed
 
@@ -160,6 +160,41 @@ def test_reg_without_output_ammeter_fails(tmp_path, monkeypatch, capsys):
     code, _, printed = run_table(tmp_path, "reg", table, monkeypatch, capsys)
     assert code == 1
     assert "missing i(vpout)" in printed
+
+
+# curve
+
+def test_curve_adds_output_current_and_vea(tmp_path, monkeypatch, capsys):
+    """reg_known: 10 mA and the capacitor's 4.068 mA leave the vout pin, vea stands 0.15 V above vbase at 0.1 V."""
+    code, values, _ = run_post(tmp_path, "curve", "reg_known.dat", monkeypatch, capsys)
+    assert code == 0
+    assert values["iout_ma"] == pytest.approx(10 + 1e3 * C_OUT * 1.5e-3 / WINDOW, abs=0.02)
+    assert values["vea_v"] == pytest.approx(0.25, abs=1e-4)
+    assert values["vout_v"] == pytest.approx(2.501, abs=2e-5)
+    assert values["settled"] == 1
+
+
+def test_curve_reports_an_unsettled_window(tmp_path, monkeypatch, capsys):
+    code, values, printed = run_post(tmp_path, "curve", "reg_unsettled_high.dat", monkeypatch, capsys)
+    assert code == 0
+    assert values["settled"] == 0
+    assert "unsettled: vout_v = 2.5050 V lies 80.0 mV below vout_settle_v = 2.5850 V" in printed
+    assert values["vout_v"] == pytest.approx(2.505, abs=2e-5)
+
+
+@pytest.mark.parametrize("case, says", [("reg_rail.dat", "bottom rail"), ("reg_garbled.dat", "unreadable line")])
+def test_curve_on_the_rail_or_garbled_fails(case, says, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_post(tmp_path, "curve", case, monkeypatch, capsys)
+    assert code == 1
+    assert says in printed
+    assert not values
+
+
+def test_curve_without_waveform_fails(tmp_path, monkeypatch, capsys):
+    code, values, printed = post_in(tmp_path, "curve", monkeypatch, capsys)
+    assert code == 1
+    assert "no such waveform file" in printed
+    assert not values
 
 
 # step

@@ -35,10 +35,19 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+REGULATION_COLUMNS = ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)", "i(vpout)",
+                      "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)", "v(xdut.xea.vfb)", "v(xdut.xea.nint)",
+                      "v(xdut.vea)", "v(xdut.vbase)"]
+
+
 def regulation(folder, name="reg.dat"):
-    table = read_table(folder / name, ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)",
-                                            "i(vpout)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)",
-                                            "v(xdut.xea.vfb)", "v(xdut.xea.nint)", "v(xdut.vea)", "v(xdut.vbase)"])
+    figures, table = regulation_figures(read_table(folder / name, REGULATION_COLUMNS))
+    check_regulating(table["v(xdut.vea)"] - table["v(xdut.vbase)"], figures)
+    return figures
+
+
+def regulation_figures(table):
+    """(figures, the table cut to whole carrier periods) of a closed-loop run, before the settling checks."""
     level = LOGIC * float(np.median(table["v(vdd)"]))
     windows, conducting, by_window = measure.gating(table["time"], [table["v(xdut.ca)"], table["v(xdut.cb)"]],
                                                     [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
@@ -65,7 +74,24 @@ def regulation(folder, name="reg.dat"):
         "packets": conducting,
         "vout_settle_v": measure.equilibrium(time, vout, table["v(xdut.xea.vfb)"] - table["v(xdut.xea.nint)"], INTEGRATOR_GAIN),
     }
-    check_regulating(table["v(xdut.vea)"] - table["v(xdut.vbase)"], figures)
+    return figures, table
+
+
+def curve(folder):
+    """reg's figures at any load, with the mean current out of the vout pin and the mean vea.
+
+    A window that misses reg's settling test is reported with settled = 0 and its reasons, so that a curve keeps
+    the point; vea on its bottom rail still fails.
+    """
+    figures, table = regulation_figures(read_table(folder / "curve.dat", REGULATION_COLUMNS))
+    check_off_rail(table["v(xdut.vea)"] - table["v(xdut.vbase)"])
+    time = table["time"]
+    figures["iout_ma"] = 1e3 * average(time, table["i(vpout)"])
+    figures["vea_v"] = average(time, table["v(xdut.vea)"])
+    problems = settling_problems(figures)
+    for problem in problems:
+        print(f"unsettled: {problem}")
+    figures["settled"] = int(not problems)
     return figures
 
 
@@ -75,10 +101,21 @@ def check_regulating(vea_over_base, figures):
     At light load vea dithers at the ramp base and the window may hold no packet; vea that never comes within
     VEA_REACH of the base from below is on its rail.
     """
+    check_off_rail(vea_over_base)
+    problems = settling_problems(figures)
+    if problems:
+        raise WaveformError("unsettled: " + "; ".join(problems))
+
+
+def check_off_rail(vea_over_base):
     closest = float(np.max(vea_over_base))
     if closest < -VEA_REACH:
         raise WaveformError(f"vea stays at least {-1e3 * closest:.1f} mV below vbase (it must come within "
                             f"{1e3 * VEA_REACH:g} mV), so it is on its bottom rail and the loop is not regulating")
+
+
+def settling_problems(figures):
+    """What keeps a window from counting as settled, as a list of sentences; empty when it is settled."""
     problems = []
     offset = figures["vout_v"] - figures["vout_settle_v"]
     if abs(offset) > SETTLE_BAND:
@@ -86,8 +123,7 @@ def check_regulating(vea_over_base, figures):
                         f"{figures['vout_settle_v']:.4f} V, more than {1e3 * SETTLE_BAND:g} mV")
     if abs(figures["drift_mv"]) >= 1e3 * DRIFT_LIMIT:
         problems.append(f"drift_mv = {figures['drift_mv']:+.2f}, not under {1e3 * DRIFT_LIMIT:g} mV")
-    if problems:
-        raise WaveformError("unsettled: " + "; ".join(problems))
+    return problems
 
 
 def apart(offset):
@@ -144,7 +180,7 @@ def device_stress(folder):
     return {"vpair_max_v": volts, "devices_checked": len(terminals)}
 
 
-BENCHES = {"reg": regulation, "step": step, "line": line, "stress": device_stress}
+BENCHES = {"reg": regulation, "curve": curve, "step": step, "line": line, "stress": device_stress}
 
 
 def main(argv):
