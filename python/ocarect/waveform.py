@@ -1,5 +1,6 @@
 """Waveform files written by the benches."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -60,3 +61,31 @@ def average(time, values):
     if span <= 0:
         raise WaveformError("an average over no time")
     return np.trapezoid(values, time) / span
+
+
+def read_binary_raw(path, needed=()):
+    """Read a binary ngspice raw file of one real transient into {name: array}.
+
+    Names are lower case as ngspice writes them (v(node), i(source)), and the scale is named time.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise WaveformError(f"{path}: not a binary raw file")
+    text = head.decode(errors="replace")
+    count = re.search(r"No\. Variables:\s*(\d+)", text)
+    points = re.search(r"No\. Points:\s*(\d+)", text)
+    if not count or not points or "complex" in text.lower().split("variables:")[0]:
+        raise WaveformError(f"{path}: no variable or point count of a real analysis")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", text.split("Variables:\n", 1)[-1], re.M)
+    count, points = int(count[1]), int(points[1])
+    if len(names) != count or len(body) != 8 * count * points:
+        raise WaveformError(f"{path}: {len(body)} bytes for {points} points of {len(names)} of {count} vectors")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    table = {name.lower(): values[:, index].copy() for index, name in enumerate(names)}
+    table["time"] = table.pop(names[0].lower())
+    check(table, needed, str(path))
+    return table

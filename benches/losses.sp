@@ -1,0 +1,22 @@
+ocarectifier loss split, every terminal of the power stage and the blocks behind an ammeter
+.include rectifier.inc
+.param amp=3.3 iload=10m
+.param carrier=13.56meg
+* Expected vea at 10 mA, the same fit as in reg.sp
+.param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
+.csparam iload_now={iload}
+.csparam vea_heavy={vea_heavy}
+
+vsrc sa sb sin(0 {amp} {carrier})
+iload load 0 {iload}
+
+.save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
+.control
+.include level.inc
+tran 1n 0.65u 0.2u 0.1n
+set filetype=binary
+write losses.raw
+rusage totiter traniter trantime
+.endc
+.end
