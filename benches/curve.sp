@@ -1,0 +1,41 @@
+ocarectifier regulation at any load, for the datasheet curves
+.include rectifier.inc
+.param amp=3.3 iload=10m
+.param carrier=13.56meg
+* Expected vea at 10 mA, the same fit as in reg.sp
+.param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
+.csparam iload_now={iload}
+.csparam vea_heavy={vea_heavy}
+.param vea_skip=0.017
+.csparam vea_skip={vea_skip}
+
+vsrc sa sb sin(0 {amp} {carrier})
+iload load 0 {iload}
+
+.save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
+.control
+.include level.inc
+
+* Start loads between 40 uA and 10 mA with vea just above the skip threshold.
+* Below about 6 mA at 3.3 V the shortest packet already delivers more than the load, so the loop skips half-cycles
+* and vea dithers at the threshold, which lay 16 to 17 mV above the ramp base in the first runs at 1 and 3 mA.
+if iload_now > 40e-6 and iload_now < 10e-3
+  let vea_curve = vbase_v + vea_skip
+  let vea_curve_v = vea_curve
+  let voff_curve = $level - vea_curve
+  set voff_curve = $&voff_curve
+  print vea_curve_v
+  alterparam voff = $voff_curve
+  reset
+end
+
+tran 1n 0.65u 0.2u 0.1n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata curve.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
++ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
+rusage totiter traniter trantime
+.endc
+.end

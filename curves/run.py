@@ -1,0 +1,168 @@
+"""Datasheet runs at the typical corner"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from ocarect import losses, runs  # noqa: E402
+from ocarect.waveform import WaveformError  # noqa: E402
+
+CONFIG = "curves/ocarectifier.toml"
+OUT = Path("build/curves")
+AMPLITUDES = [3.0, 3.3, 3.4]
+LOADS = [40e-6, 0.3e-3, 1e-3, 3e-3, 10e-3]
+JOBS = 2
+
+
+def label(load):
+    return f"{load * 1e3:g}m" if load >= 1e-3 else f"{load * 1e6:g}u"
+
+
+def curve_folder(amplitude, load):
+    return OUT / f"curve_{amplitude:.1f}_{label(load)}".replace(".", "v", 1)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                             text=True, check=True).stdout.strip()
+    return head, not changes
+
+
+def run_all(jobs):
+    """Run each (out folder, signoff sim arguments), JOBS at a time, and record commit and CPU in each folder."""
+    head, clean = commit()
+    if not clean:
+        print(f"curves: the work tree differs from commit {head[:7]}, so the runs record that")
+    waiting, running = list(jobs), {}
+    while waiting or running:
+        while waiting and len(running) < JOBS:
+            out, arguments = waiting.pop(0)
+            command = ["signoff", "sim", *arguments, "--corner", "tt", "--samples", "0", "--out", str(out)]
+            out.parent.mkdir(parents=True, exist_ok=True)
+            log = open(out.with_suffix(".log"), "w")
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (out, command, log, time.monotonic())
+            print(f"curves: started {out.name}", flush=True)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        out, command, log, start = running.pop(pid)
+        log.close()
+        record = {"commit": head, "clean": clean, "command": " ".join(command),
+                  "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - start, 1),
+                  "exit": os.waitstatus_to_exitcode(status)}
+        (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(f"curves: {out.name} done, exit {record['exit']}, {record['cpu_s']:g} s CPU", flush=True)
+
+
+def curve_row(amplitude, load):
+    """A table row for one point, and the point's failure or None."""
+    out = curve_folder(amplitude, load)
+    cells = [f"{amplitude:.1f}", f"{load * 1e3:g}"]
+    try:
+        point = runs.point_folder(out, "curve")
+        values, problems = runs.figures(point / "post.log")
+        record = runs.provenance(out)
+        start = runs.printed(point / "run.log", "vea_curve_v") or runs.printed(point / "run.log", "vea_start_v")
+        failed = [line for line in problems if line.startswith("Error:")]
+        if failed or "settled" not in values:
+            raise WaveformError(failed[0] if failed else f"{point / 'post.log'}: no figures")
+    except (WaveformError, KeyError) as error:
+        return cells + ["", "", "", "", "", "", "", "", f"no figures: {error}", "", ""], f"{out.name}: {error}"
+    efficiency = f"{values['eff_pct']:.1f}" if values["packets"] else "none"
+    settled = "yes" if values["settled"] else "no: " + "; ".join(line.split(": ", 1)[1] for line in problems)
+    cells += [f"{values['vout_v']:.4f}", f"{values['iout_ma']:.3f}", f"{values['packets']:g}", efficiency,
+              f"{values['loss_mw']:.3f}", f"{values['pctrl_uw']:.0f}", f"{values['drift_mv']:+.2f}",
+              f"{start:.4f}" if start is not None else "", settled, f"{values['cpu_s']:.0f}", f"{record['cpu_s']:.0f}"]
+    return cells, None
+
+
+def curves(arguments):
+    points = [(amplitude, load) for amplitude in AMPLITUDES for load in LOADS]
+    if not arguments.reuse:
+        run_all([(curve_folder(amplitude, load), [CONFIG, "curve", "--at", f"amp={amplitude}", "--at",
+                                                  f"iload={load:g}"]) for amplitude, load in points])
+    header = ["Amplitude (V)", "Load (mA)", "VOUT (V)", "Current out (mA)", "Packets", "Efficiency (%)",
+              "Loss (mW)", "Control (uW)", "Drift (mV)", "Start vea (V)", "Settled", "Transient CPU (s)",
+              "Run CPU (s)"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    failures = []
+    for amplitude, load in points:
+        cells, failure = curve_row(amplitude, load)
+        lines.append("| " + " | ".join(cells) + " |")
+        failures += [failure] if failure else []
+    write_table(OUT / "curves.md", lines)
+    for failure in failures:
+        print(f"curves: no figures from {failure}")
+    return 1 if failures else 0
+
+
+def losses_split(arguments):
+    out = OUT / ("losses_3v3_10m_schematic" if arguments.schematic else "losses_3v3_10m")
+    if not arguments.reuse:
+        run_all([(out, [CONFIG, "losses", "--at", "amp=3.3", "--at", "iload=10e-3",
+                        *(["--schematic"] if arguments.schematic else [])])])
+    try:
+        values, problems = runs.figures(runs.point_folder(out, "losses") / "command.log")
+        record = runs.provenance(out)
+        total = values["pins_mw"]
+        rows = [(name, values[f"{key}_mw"]) for key, name, _, _ in losses.CLASSES]
+    except (WaveformError, KeyError) as error:
+        print(f"losses: no figures from {out}: {error}")
+        return 1
+    lines = ["| Class | Loss (mW) | Share (%) |", "|---|---|---|"]
+    lines += [f"| {name} | {watts:.3f} | {100 * watts / total:.1f} |" for name, watts in rows]
+    lines += [f"| Control blocks in all | {values['control_mw']:.3f} | {100 * values['control_mw'] / total:.1f} |",
+              f"| Sum of the classes | {values['sum_mw']:.3f} | {100 * values['sum_mw'] / total:.1f} |",
+              f"| Loss at the pins | {total:.3f} | 100.0 |"]
+    write_table(out.with_name(out.name + ".md"), lines)
+    print(f"losses: {runs.caption(out, 'losses')}")
+    print(f"losses: VOUT {values['vout_v']:.4f} V, efficiency {values['eff_pct']:.1f} %, the classes differ from the "
+          f"pins by {values['sum_error_pct']:+.2f} %, the stage's devices from its pins by "
+          f"{values['stage_error_pct']:+.2f} %, {values['cpu_s']:.0f} s transient CPU, {record['cpu_s']:.0f} s in all")
+    for line in problems:
+        print(f"losses: {line}")
+    return 1 if problems else 0
+
+
+def step(arguments):
+    out = OUT / "step_3v0"
+    if not arguments.reuse:
+        run_all([(out, ["signoff/ocarectifier.toml", "step", "--at", "amp=3.0"])])
+    try:
+        values, problems = runs.figures(runs.point_folder(out, "step") / "post.log")
+        record = runs.provenance(out)
+        if problems or "undershoot_mv" not in values:
+            raise WaveformError("; ".join(problems) or "no figures")
+    except WaveformError as error:
+        print(f"step: no figures from {out}: {error}")
+        return 1
+    print(f"step: {runs.caption(out, 'step')}")
+    print(f"step: undershoot {values['undershoot_mv']:.1f} mV, settling {values['settle_us']:.2f} us, "
+          f"{values['cpu_s']:.0f} s transient CPU, {record['cpu_s']:.0f} s in all")
+    return 0
+
+
+def write_table(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"curves: table in {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["curves", "losses", "step"])
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/curves")
+    parser.add_argument("--schematic", action="store_true", help="losses on the schematic power stage")
+    arguments = parser.parse_args()
+    sys.exit({"curves": curves, "losses": losses_split, "step": step}[arguments.what](arguments))
+
+
+if __name__ == "__main__":
+    main()
