@@ -66,3 +66,19 @@ clean:
 .PHONY: crossings
 crossings:
 	$(PYTHON) crossings/run.py
+
+# Datasheet runs at tt on the drawn power stage, outside CI: curves over load and amplitude, the loss split at
+# 3.3 V and 10 mA, and the load step at 3.0 V. Each writes its table or figures under build/curves.
+.PHONY: curves losses step plots
+curves: build/pex/power_stage.spice
+	$(PYTHON) curves/run.py curves
+
+losses: build/pex/power_stage.spice
+	$(PYTHON) curves/run.py losses
+
+step: build/pex/power_stage.spice
+	$(PYTHON) curves/run.py step
+
+# Datasheet plots from the runs above, written into doc/
+plots:
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,195 @@
+"""Datasheet plots"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from ocarect import runs  # noqa: E402
+from ocarect.waveform import WaveformError, read_table  # noqa: E402
+
+BUILD = ROOT / "build" / "curves"
+DOC = ROOT / "doc"
+AMPLITUDES = [3.0, 3.3, 3.4]
+LOADS = [40e-6, 0.3e-3, 1e-3, 3e-3, 10e-3]
+COLOURS = {3.0: "tab:blue", 3.3: "tab:orange", 3.4: "tab:green"}
+SIZE = (6, 4)  # inches at 100 dpi, 600 x 400 px
+DPI = 100
+
+
+class MissingRun(Exception):
+    """An input run that is not in build/curves."""
+
+
+def curve_folder(amplitude, load):
+    label = f"{load * 1e3:g}m" if load >= 1e-3 else f"{load * 1e6:g}u"
+    return BUILD / f"curve_{amplitude:.1f}_{label}".replace(".", "v", 1)
+
+
+def read_point(amplitude, load):
+    """Figures of one curve point, with its caption; a point without figures is a missing run."""
+    out = curve_folder(amplitude, load)
+    try:
+        point = runs.point_folder(out, "curve")
+        values, problems = runs.figures(point / "post.log")
+        if "settled" not in values:
+            raise WaveformError("; ".join(problems) or "no figures")
+        return values, runs.caption(out, "curve")
+    except WaveformError as error:
+        raise MissingRun(f"{out}: {error}; run `make curves`") from None
+
+
+def read_curves():
+    return {(amplitude, load): read_point(amplitude, load) for amplitude in AMPLITUDES for load in LOADS}
+
+
+def read_step(out=BUILD / "step_3v0"):
+    """(time, vout, load current, caption) of the transistor-level load step."""
+    try:
+        point = runs.point_folder(out, "step")
+        table = read_table(point / "step.dat", ["v(vout)", "i(vload)"])
+        return table["time"], table["v(vout)"], table["i(vload)"], runs.caption(out, "step")
+    except WaveformError as error:
+        raise MissingRun(f"{out}: {error}; run `make step`") from None
+
+
+def checked(name, *arrays):
+    """The arrays as float arrays of one length, all finite; the first is the axis and must rise."""
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
+        raise ValueError(f"{name}: the arrays must be one-dimensional and of one length")
+    if not all(np.all(np.isfinite(array)) for array in arrays) or np.any(np.diff(arrays[0]) <= 0):
+        raise ValueError(f"{name}: a value is not finite, or the axis does not rise")
+    return arrays
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
+
+
+def plot_efficiency(points, path):
+    """Efficiency against the mean current out of the vout pin, which the efficiency is taken at."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    left_out = []
+    for amplitude in AMPLITUDES:
+        chosen = [(values["iout_ma"], values["eff_pct"], values["settled"]) for (amp, load), (values, _) in
+                  sorted(points.items()) if amp == amplitude and values["packets"] > 0 and values["iout_ma"] > 0]
+        left_out += [f"{amp:.1f} V {load * 1e3:g} mA" for (amp, load), (values, _) in sorted(points.items())
+                     if amp == amplitude and not (values["packets"] > 0 and values["iout_ma"] > 0)]
+        if not chosen:
+            continue
+        current, efficiency, settled = map(np.array, zip(*chosen))
+        colour = COLOURS[amplitude]
+        axes.plot(current, efficiency, "-", color=colour, label=f"{amplitude:.1f} V")
+        axes.plot(current[settled > 0], efficiency[settled > 0], "o", color=colour)
+        axes.plot(current[settled == 0], efficiency[settled == 0], "o", color=colour, markerfacecolor="white")
+    axes.set_xscale("log")
+    axes.set_xlabel("Current out of VOUT, window mean (mA)")
+    axes.set_ylabel("Efficiency (%)")
+    axes.set_title("Efficiency, tt, extracted power stage")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="Amplitude")
+    save(figure, path)
+    return left_out
+
+
+def plot_vout(points, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for amplitude in AMPLITUDES:
+        chosen = [(load * 1e3, values["vout_v"], values["settled"]) for (amp, load), (values, _) in
+                  sorted(points.items()) if amp == amplitude]
+        load, vout, settled = map(np.array, zip(*chosen))
+        colour = COLOURS[amplitude]
+        axes.plot(load, vout, "-", color=colour, label=f"{amplitude:.1f} V")
+        axes.plot(load[settled > 0], vout[settled > 0], "o", color=colour)
+        axes.plot(load[settled == 0], vout[settled == 0], "o", color=colour, markerfacecolor="white")
+    axes.set_xscale("log")
+    axes.set_xlabel("Load (mA)")
+    axes.set_ylabel("VOUT, window mean (V)")
+    axes.set_title("Output voltage, tt, extracted power stage")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="Amplitude")
+    save(figure, path)
+
+
+def plot_step(time, vout, load, path, model=None):
+    """VOUT and the load current through the load step; model is (time, vout) of a model to overlay, or None."""
+    time, vout, load = checked("transistor step", time, vout, load)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 1])
+    top.plot(1e6 * time, vout, color="tab:blue", label="transistors")
+    if model is not None:
+        model_time, model_vout = checked("model step", *model)
+        top.plot(1e6 * model_time, model_vout, "--", color="tab:red", label="model")
+        top.legend()
+    top.set_ylabel("VOUT (V)")
+    top.grid(True, alpha=0.3)
+    top.set_title("Load step 40 uA to 10 mA, 3.0 V, tt")
+    bottom.plot(1e6 * time, 1e3 * load, color="tab:gray")
+    bottom.set_ylabel("Load (mA)")
+    bottom.set_xlabel("Time (us)")
+    bottom.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+def plot_step_overlay(time, vout, load, model_time, model_vout, path):
+    """The model's step response over the transistor one, both from the same load step."""
+    plot_step(time, vout, load, path, model=(model_time, model_vout))
+
+
+def plot_loop_gain(responses, path):
+    """Loop gain magnitude and phase; responses maps a label (40 uA, 10 mA) to (frequency Hz, dB, degrees)."""
+    if not responses:
+        raise ValueError("loop gain: no response to plot")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for label, response in responses.items():
+        frequency, magnitude, phase = checked(f"loop gain at {label}", *response)
+        top.plot(frequency, magnitude, label=label)
+        bottom.plot(frequency, phase, label=label)
+    top.axhline(0, color="black", linewidth=0.8)
+    top.set_xscale("log")
+    top.set_ylabel("Magnitude (dB)")
+    top.grid(True, which="both", alpha=0.3)
+    top.legend(title="Load")
+    top.set_title("Loop gain")
+    bottom.axhline(-180, color="black", linewidth=0.8)
+    bottom.set_ylabel("Phase (deg)")
+    bottom.set_xlabel("Frequency (Hz)")
+    bottom.grid(True, which="both", alpha=0.3)
+    save(figure, path)
+
+
+def main():
+    try:
+        points = read_curves()
+        step = read_step()
+    except MissingRun as error:
+        print(f"plots: missing input run {error}")
+        return 1
+
+    print("plots: curves from")
+    for (amplitude, load), (values, caption) in sorted(points.items()):
+        state = "" if values["settled"] else ", unsettled (hollow marker)"
+        print(f"  {amplitude:.1f} V {load * 1e3:g} mA: {caption}{state}")
+    left_out = plot_efficiency(points, DOC / "curve_efficiency.png")
+    if left_out:
+        print(f"plots: efficiency leaves out windows with no packet: {', '.join(left_out)}")
+    plot_vout(points, DOC / "curve_vout.png")
+
+    time, vout, load, caption = step
+    print(f"plots: load step from {caption}")
+    plot_step(time, vout, load, DOC / "step_response.png")
+    print("plots: the model's step overlay and loop gain are not drawn, since no model data is given")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
