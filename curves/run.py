@@ -16,7 +16,6 @@ CONFIG = "curves/ocarectifier.toml"
 OUT = Path("build/curves")
 AMPLITUDES = [3.0, 3.3, 3.4]
 LOADS = [40e-6, 0.3e-3, 1e-3, 3e-3, 10e-3]
-JOBS = 2
 
 
 def label(load):
@@ -34,14 +33,14 @@ def commit():
     return head, not changes
 
 
-def run_all(jobs):
-    """Run each (out folder, signoff sim arguments), JOBS at a time, and record commit and CPU in each folder."""
+def run_all(jobs, parallel):
+    """Run each (out folder, signoff sim arguments), parallel at a time, and record commit and CPU in each folder."""
     head, clean = commit()
     if not clean:
         print(f"curves: the work tree differs from commit {head[:7]}, so the runs record that")
     waiting, running = list(jobs), {}
     while waiting or running:
-        while waiting and len(running) < JOBS:
+        while waiting and len(running) < parallel:
             out, arguments = waiting.pop(0)
             command = ["signoff", "sim", *arguments, "--corner", "tt", "--samples", "0", "--out", str(out)]
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -87,7 +86,7 @@ def curves(arguments):
     points = [(amplitude, load) for amplitude in AMPLITUDES for load in LOADS]
     if not arguments.reuse:
         run_all([(curve_folder(amplitude, load), [CONFIG, "curve", "--at", f"amp={amplitude}", "--at",
-                                                  f"iload={load:g}"]) for amplitude, load in points])
+                                                  f"iload={load:g}"]) for amplitude, load in points], arguments.jobs)
     header = ["Amplitude (V)", "Load (mA)", "VOUT (V)", "Current out (mA)", "Packets", "Efficiency (%)",
               "Loss (mW)", "Control (uW)", "Drift (mV)", "Start vea (V)", "Settled", "Transient CPU (s)",
               "Run CPU (s)"]
@@ -107,7 +106,7 @@ def losses_split(arguments):
     out = OUT / ("losses_3v3_10m_schematic" if arguments.schematic else "losses_3v3_10m")
     if not arguments.reuse:
         run_all([(out, [CONFIG, "losses", "--at", "amp=3.3", "--at", "iload=10e-3",
-                        *(["--schematic"] if arguments.schematic else [])])])
+                        *(["--schematic"] if arguments.schematic else [])])], 1)
     try:
         values, problems = runs.figures(runs.point_folder(out, "losses") / "command.log")
         record = runs.provenance(out)
@@ -134,7 +133,7 @@ def losses_split(arguments):
 def step(arguments):
     out = OUT / "step_3v0"
     if not arguments.reuse:
-        run_all([(out, ["signoff/ocarectifier.toml", "step", "--at", "amp=3.0"])])
+        run_all([(out, ["signoff/ocarectifier.toml", "step", "--at", "amp=3.0"])], 1)
     try:
         values, problems = runs.figures(runs.point_folder(out, "step") / "post.log")
         record = runs.provenance(out)
@@ -159,6 +158,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["curves", "losses", "step"])
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/curves")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (default 2)")
     parser.add_argument("--schematic", action="store_true", help="losses on the schematic power stage")
     arguments = parser.parse_args()
     sys.exit({"curves": curves, "losses": losses_split, "step": step}[arguments.what](arguments))
