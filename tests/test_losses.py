@@ -54,11 +54,39 @@ def test_a_lossy_bare_element_is_refused():
         losses.probe(EXTRACTED.replace("Rfloat0 net_1 0 1e15", "rbad net_1 0 10"), {"power_stage": None})
 
 
-def test_instance_paths():
-    text, _ = losses.probe(EXTRACTED + TOP, {"power_stage": None, "ocarect": None, "": ["xdut"]})
-    paths = losses.instance_paths(text)
-    assert paths("power_stage") == "xdut.xps"
-    assert paths("ocarect") == "xdut"
+def test_hierarchy_paths_and_nodes():
+    hierarchy = losses.Hierarchy(EXTRACTED + TOP)
+    assert hierarchy.path("power_stage") == "xdut.xps"
+    assert hierarchy.path("ocarect") == "xdut"
+    assert hierarchy.node("power_stage", "gate_a") == "xdut.xps.gate_a"
+    assert hierarchy.node("power_stage", "vmax") == "xdut.vmax"
+    assert hierarchy.node("power_stage", "rfb") == "rfb"
+    assert hierarchy.node("power_stage", "vss") == "0"
+
+
+def test_nodesets_follow_the_nets(tmp_path):
+    """Each ammeter's device node starts at the voltage of the net it is tied to, ports followed upwards."""
+    voltages = {"v(rfa)": 3.1, "v(rfb)": 0.02, "v(vout)": 2.5, "v(vdd)": 1.2, "v(vref)": 0.8, "v(rst_n)": 1.2,
+                "v(sa)": 3.2, "v(xdut.vmax)": 3.15, "v(xdut.ga)": 0.0, "v(xdut.gb)": 0.0, "v(xdut.vea)": 0.15,
+                "v(xdut.ib4)": 0.5, "v(xdut.xps.gate_a)": 3.1, "v(xdut.xps.net_1)": 0.0, "i(vsrc)": 1e-3,
+                "v(n.xdut.xps.x0.nsg13_hv_pmos#si)": 1.0}
+    deck, elements, hierarchy, names = losses.probed_deck("title", EXTRACTED + TOP, tmp_path / "header.spice",
+                                                          SCHEMATIC, voltages)
+    nodesets = dict(word.split("=") for line in deck.splitlines() if line.startswith(".nodeset")
+                    for word in line.split()[1:])
+    assert float(nodesets["v(xdut.xps.p_x0_1)"]) == 3.1
+    assert float(nodesets["v(xdut.xps.p_x0_4)"]) == 3.15
+    assert float(nodesets["v(xdut.p_xps_4)"]) == 3.15
+    assert float(nodesets["v(p_xdut_7)"]) == 0.0
+    assert float(nodesets["v(xdut.xps.gate_a)"]) == 3.1
+    assert "i(vsrc)" not in nodesets and not any("#" in name for name in nodesets)
+    assert deck.rstrip().endswith(f'.include "{tmp_path / "header.spice"}"\n.end')
+    assert names["x0"] == "xpa"
+
+
+def test_a_node_without_level_voltage_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no voltage for"):
+        losses.probed_deck("title", EXTRACTED + TOP, tmp_path / "header.spice", SCHEMATIC, {"v(rfa)": 3.1})
 
 
 def test_extracted_devices_take_schematic_names():
@@ -117,7 +145,7 @@ def synthetic_run():
     terminals("", by_name["xdut"], [2.6, 0, 2.5, 1.2, 0.8, 1.2, 0], [50e-3, 0, -50e-3, 0.2e-3, 0, 0, -0.2e-3])
     _, schematic = losses.probe(SCHEMATIC, {"power_stage": None})
     names = losses.schematic_names([element for element in elements if element.scope == "power_stage"], schematic)
-    return table, elements, losses.instance_paths(text), names
+    return table, elements, losses.Hierarchy(text).path, names
 
 
 def test_known_split():

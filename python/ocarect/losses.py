@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import post
-from .waveform import WaveformError, average, read_binary_raw
+from .waveform import WaveformError, average, read_binary_raw, read_operating_point
 
 # Device classes, by schematic instance name inside their own subcircuit
 CLASSES = [
@@ -133,32 +133,46 @@ def probe(text, scopes):
     return "\n".join(out) + "\n", elements
 
 
-def instance_paths(text):
-    """{subcircuit: instance path from the top level}, for subcircuits instantiated exactly once on the way down."""
-    parents, inside, control = {}, "", False
-    for line in logical_lines(text):
-        first = line.split()[0].lower()
-        control = first == ".control" or control and first != ".endc"
-        if first == ".subckt":
-            inside = line.split()[1].lower()
-        elif first == ".ends":
-            inside = ""
-        elif first[0] == "x" and not control:
-            model = [word for word in line.split() if "=" not in word][-1].lower()
-            parents.setdefault(model, []).append((inside, first))
-    paths = {"": ""}
+class Hierarchy:
+    """Where each subcircuit that is instantiated once sits, and the node that a net of it is at the top level."""
 
-    def path(name):
-        if name not in paths:
-            found = parents.get(name, [])
-            if len(found) != 1:
-                raise WaveformError(f"subcircuit {name} is instantiated {len(found)} times, not once")
-            scope, instance = found[0]
-            above = path(scope)
-            paths[name] = f"{above}.{instance}" if above else instance
-        return paths[name]
+    def __init__(self, text):
+        self.ports, self.parents, inside, control = {}, {}, "", False
+        for line in logical_lines(text):
+            words = line.split()
+            first = words[0].lower()
+            control = first == ".control" or control and first != ".endc"
+            if first == ".subckt":
+                inside = words[1].lower()
+                self.ports[inside] = [word.lower() for word in words[2:] if "=" not in word and word != "params:"]
+            elif first == ".ends":
+                inside = ""
+            elif first[0] == "x" and not control:
+                positional = [word.lower() for word in words if "=" not in word]
+                self.parents.setdefault(positional[-1], []).append((inside, positional[0], positional[1:-1]))
 
-    return path
+    def instance(self, name):
+        found = self.parents.get(name, [])
+        if len(found) != 1:
+            raise WaveformError(f"subcircuit {name} is instantiated {len(found)} times, not once")
+        return found[0]
+
+    def path(self, name):
+        """The instance path of a subcircuit from the top level, '' for the top level itself."""
+        if not name:
+            return ""
+        scope, instance, _ = self.instance(name)
+        above = self.path(scope)
+        return f"{above}.{instance}" if above else instance
+
+    def node(self, scope, net):
+        """The name under which ngspice keeps the net of scope: a port is named as the net it is tied to above."""
+        if not scope:
+            return net
+        if net in self.ports.get(scope, []):
+            parent, _, nodes = self.instance(scope)
+            return self.node(parent, nodes[self.ports[scope].index(net)])
+        return f"{self.path(scope)}.{net}"
 
 
 def signature(element):
@@ -250,41 +264,76 @@ def inline(path, root, seen=()):
     return "\n".join(lines)
 
 
-def build_deck(deck, cells, header, schematic):
-    """(deck text, elements, paths, names) with the rectifier's pins, its blocks and every stage device probed."""
-    bench = inline(deck, deck.parent)
-    title, body = bench.split("\n", 1)
-    body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
-    text = cells + "\n" + body
+def compose(deck, cells):
+    """(title, netlist) of the bench with its includes read in and the cells ahead of it."""
+    title, body = inline(deck, deck.parent).split("\n", 1)
+    return title, cells + "\n" + re.sub(r"(?im)^\s*\.end\s*$", "", body)
+
+
+def level_deck(title, text, header):
+    """The bench's first operating point, that of its level search, without ammeters."""
+    netlist = re.sub(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b", "", text)
+    control = [".control", "option sparse", "op", "set filetype=binary", "write level_op.raw", ".endc"]
+    return "\n".join([title, netlist, *control, f'.include "{header}"', ".end"]) + "\n"
+
+
+def probed_deck(title, text, header, schematic, voltages):
+    """(deck, elements, hierarchy, names): the rectifier's pins, its blocks and every stage device behind ammeters.
+
+    Every node, and every ammeter's device node, is given its voltage from the unprobed level search as a
+    nodeset. Without them the operating points failed, gmin and source stepping included, once the ammeters
+    were in.
+    """
     probed, elements = probe(text, {"power_stage": None, "ocarect": None, "": ["xdut"]})
     _, reference = probe(schematic, {"power_stage": None})
     names = schematic_names([element for element in elements if element.scope == "power_stage"], reference)
-    paths = instance_paths(probed)
+    before, hierarchy = Hierarchy(text), Hierarchy(probed)
+
+    nodesets = {name: value for name, value in voltages.items() if name.startswith("v(") and "#" not in name}
     saves = []
     for element in elements:
-        prefix = f"{paths(element.scope)}." if element.scope else ""
-        for ammeter, inner in element.probes:
+        prefix = f"{hierarchy.path(element.scope)}." if element.scope else ""
+        for (ammeter, inner), net in zip(element.probes, element.nodes):
+            outer = before.node(element.scope, net)
+            nodesets[f"v({prefix}{inner})"] = 0.0 if outer == "0" else voltages.get(f"v({outer})")
             saves += [f"v({prefix}{inner})", f"i(v.{prefix}{ammeter})" if prefix else f"i({ammeter})"]
-    save_lines = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    if missing := [name for name, value in nodesets.items() if value is None]:
+        raise WaveformError(f"the level search gave no voltage for {', '.join(missing[:3])}")
+    lines = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    words = [f"{name}={value:.9g}" for name, value in nodesets.items()]
+    lines += [".nodeset " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
 
     # Put the corner's header last, so that its parameters override the deck's defaults.
-    text = "\n".join([title, probed, *save_lines, f'.include "{header}"', ".end"]) + "\n"
-    return text, elements, paths, names
+    deck = "\n".join([title, probed, *lines, f'.include "{header}"', ".end"]) + "\n"
+    return deck, elements, hierarchy, names
+
+
+def simulate(folder, name, text):
+    """Run ngspice on text as folder/name.sp, logging to name.log; fail on an error or a stopped analysis."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    stops = re.findall(r"(?im)^(?:error.*|.*timestep too small.*)$", output)
+    if done.returncode or stops:
+        raise WaveformError(f"ngspice on {name}.sp {'exited with ' + str(done.returncode) if done.returncode else 'reported'}"
+                            f": {'; '.join(stops[:2]) or 'see ' + str(log)}")
+    if "Transient op started" in output:
+        print(f"note: an operating point of {name}.sp converged only by ngspice's transient fallback")
+    return log
 
 
 def run(folder, deck, cells, header, schematic):
-    """Simulate the probed deck in folder and return its figures."""
-    text, elements, paths, names = build_deck(deck, cells, header, schematic)
-    (folder / "losses.sp").write_text(text)
-    print(f"losses: {len(elements)} elements probed, running ngspice", flush=True)
-    log = folder / "losses.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "losses.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    stops = re.findall(r"(?im)^.*(?:error|timestep too small|singular matrix).*$", output)
-    if done.returncode or stops:
-        raise WaveformError(f"ngspice {'exited with ' + str(done.returncode) if done.returncode else 'reported'}: "
-                            f"{'; '.join(stops[:2]) or 'see ' + str(log)}")
+    """Simulate the probed bench in folder and return its figures."""
+    title, text = compose(deck, cells)
+    print("losses: level search without ammeters", flush=True)
+    simulate(folder, "level_op", level_deck(title, text, header))
+    voltages = read_operating_point(folder / "level_op.raw")
+    probed, elements, hierarchy, names = probed_deck(title, text, header, schematic, voltages)
+    print(f"losses: {len(elements)} elements behind ammeters, {len(voltages)} nodesets, running the transient",
+          flush=True)
+    log = simulate(folder, "losses", probed)
 
     table = read_binary_raw(folder / "losses.raw", post.REGULATION_COLUMNS)
     figures, table = post.regulation_figures(table)
@@ -292,7 +341,7 @@ def run(folder, deck, cells, header, schematic):
     problems = post.settling_problems(figures)
     for problem in problems:
         print(f"unsettled: {problem}")
-    classes, pins, stage = split(table, elements, paths, names)
+    classes, pins, stage = split(table, elements, hierarchy.path, names)
     total = sum(classes.values())
     devices = sum(watts for key, watts in classes.items() if key not in CONTROL)
     figures.update({f"{key}_mw": 1e3 * watts for key, watts in classes.items()})

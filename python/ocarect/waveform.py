@@ -68,6 +68,25 @@ def read_binary_raw(path, needed=()):
 
     Names are lower case as ngspice writes them (v(node), i(source)), and the scale is named time.
     """
+    names, values = raw_vectors(path)
+    table = {name: values[:, index].copy() for index, name in enumerate(names)}
+    table["time"] = table.pop(names[0])
+    check(table, needed, str(path))
+    return table
+
+
+def read_operating_point(path):
+    """{name: value} from a binary ngspice raw file of one operating point."""
+    names, values = raw_vectors(path)
+    if len(values) != 1:
+        raise WaveformError(f"{path}: {len(values)} points, not the one of an operating point")
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: a value is not a number")
+    return dict(zip(names, values[0].tolist()))
+
+
+def raw_vectors(path):
+    """(lower-case names, points x vectors array) of a binary ngspice raw file of real values."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such raw file")
@@ -78,14 +97,11 @@ def read_binary_raw(path, needed=()):
     text = head.decode(errors="replace")
     count = re.search(r"No\. Variables:\s*(\d+)", text)
     points = re.search(r"No\. Points:\s*(\d+)", text)
-    if not count or not points or "complex" in text.lower().split("variables:")[0]:
+    flags = re.search(r"Flags:\s*(\S+)", text)
+    if not count or not points or not flags or flags[1].lower() != "real":
         raise WaveformError(f"{path}: no variable or point count of a real analysis")
     names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", text.split("Variables:\n", 1)[-1], re.M)
     count, points = int(count[1]), int(points[1])
     if len(names) != count or len(body) != 8 * count * points:
         raise WaveformError(f"{path}: {len(body)} bytes for {points} points of {len(names)} of {count} vectors")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    table = {name.lower(): values[:, index].copy() for index, name in enumerate(names)}
-    table["time"] = table.pop(names[0].lower())
-    check(table, needed, str(path))
-    return table
+    return [name.lower() for name in names], np.frombuffer(body, dtype="<f8").reshape(points, count)
