@@ -76,30 +76,44 @@ def save(figure, path):
     print(f"plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
+def efficiency_bound(values, load):
+    """Upper bound of the efficiency at a load whose window holds no packet: packets only add to its loss."""
+    power = values["vout_v"] * load
+    return 100 * power / (power + 1e-3 * values["loss_mw"])
+
+
 def plot_efficiency(points, path):
-    """Efficiency against the mean current out of the vout pin, which the efficiency is taken at."""
+    """Efficiency against the current out of the vout pin, which each window's efficiency is taken at.
+
+    A window without a packet measures only the loss that flows without conduction, so it gives an upper bound at
+    its load, drawn as a triangle. Returns the captions of those bounds.
+    """
     figure, axes = plt.subplots(figsize=SIZE)
-    left_out = []
+    bounds = []
     for amplitude in AMPLITUDES:
-        chosen = [(values["iout_ma"], values["eff_pct"], values["settled"]) for (amp, load), (values, _) in
-                  sorted(points.items()) if amp == amplitude and values["packets"] > 0 and values["iout_ma"] > 0]
-        left_out += [f"{amp:.1f} V {load * 1e3:g} mA" for (amp, load), (values, _) in sorted(points.items())
-                     if amp == amplitude and not (values["packets"] > 0 and values["iout_ma"] > 0)]
-        if not chosen:
-            continue
-        current, efficiency, settled = map(np.array, zip(*chosen))
         colour = COLOURS[amplitude]
-        axes.plot(current, efficiency, "-", color=colour, label=f"{amplitude:.1f} V")
-        axes.plot(current[settled > 0], efficiency[settled > 0], "o", color=colour)
-        axes.plot(current[settled == 0], efficiency[settled == 0], "o", color=colour, markerfacecolor="white")
+        mine = [(load, values) for (amp, load), (values, _) in sorted(points.items()) if amp == amplitude]
+        measured = [(values["iout_ma"], values["eff_pct"], values["settled"]) for _, values in mine
+                    if values["packets"] > 0]
+        bounded = [(1e3 * load, efficiency_bound(values, load)) for load, values in mine if values["packets"] == 0]
+        bounds += [f"{amplitude:.1f} V {load:g} mA: at most {bound:.1f} %" for load, bound in bounded]
+        if measured:
+            current, efficiency, settled = map(np.array, zip(*measured))
+            axes.plot(current, efficiency, "-", color=colour, label=f"{amplitude:.1f} V")
+            axes.plot(current[settled > 0], efficiency[settled > 0], "o", color=colour)
+            axes.plot(current[settled == 0], efficiency[settled == 0], "o", color=colour, markerfacecolor="white")
+        if bounded:
+            axes.plot(*zip(*bounded), "v", color=colour)
+    axes.plot([], [], "v", color="gray", label="bound, no packet")
     axes.set_xscale("log")
-    axes.set_xlabel("Current out of VOUT, window mean (mA)")
+    axes.set_xlabel("Current out of VOUT (mA)")
     axes.set_ylabel("Efficiency (%)")
+    axes.set_ylim(0, 100)
     axes.set_title("Efficiency, tt, extracted power stage")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="Amplitude")
+    axes.legend(title="Amplitude", loc="upper left")
     save(figure, path)
-    return left_out
+    return bounds
 
 
 def plot_vout(points, path):
@@ -179,9 +193,9 @@ def main():
     for (amplitude, load), (values, caption) in sorted(points.items()):
         state = "" if values["settled"] else ", unsettled (hollow marker)"
         print(f"  {amplitude:.1f} V {load * 1e3:g} mA: {caption}{state}")
-    left_out = plot_efficiency(points, DOC / "curve_efficiency.png")
-    if left_out:
-        print(f"plots: efficiency leaves out windows with no packet: {', '.join(left_out)}")
+    bounds = plot_efficiency(points, DOC / "curve_efficiency.png")
+    if bounds:
+        print(f"plots: windows with no packet, efficiency bounded by their loss: {'; '.join(bounds)}")
     plot_vout(points, DOC / "curve_vout.png")
 
     time, vout, load, caption = step

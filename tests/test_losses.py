@@ -197,3 +197,11 @@ def test_without_signoff_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert losses.main(["benches/losses.sp"]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_level_deck_saves_every_node():
+    """The bench's own saves would leave most nodes out of the level search's raw file."""
+    text = "v1 a 0 1\n.save v(a)\n+ v(b)\nr1 a b 1k\nr2 b 0 1k\n.control\ntran 1n 10n\n.endc\n"
+    deck = losses.level_deck("title", text, "/header.spice")
+    assert ".save" not in deck and "v(b)" not in deck and "tran" not in deck
+    assert "op\nset filetype=binary\nwrite level_op.raw" in deck and "r2 b 0 1k" in deck

@@ -273,6 +273,7 @@ def compose(deck, cells):
 def level_deck(title, text, header):
     """The bench's first operating point, that of its level search, without ammeters."""
     netlist = re.sub(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b", "", text)
+    netlist = re.sub(r"(?im)^\s*\.save\b.*(\n\+.*)*$", "", netlist)
     control = [".control", "option sparse", "op", "set filetype=binary", "write level_op.raw", ".endc"]
     return "\n".join([title, netlist, *control, f'.include "{header}"', ".end"]) + "\n"
 
