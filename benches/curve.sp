@@ -17,10 +17,11 @@ iload load 0 {iload}
 .control
 .include level.inc
 
-* Start loads between 40 uA and 10 mA with vea just above the skip threshold.
-* Below about 6 mA at 3.3 V the shortest packet already delivers more than the load, so the loop skips half-cycles
-* and vea dithers at the threshold, which lay 16 to 17 mV above the ramp base in the first runs at 1 and 3 mA.
-if iload_now > 40e-6 and iload_now < 10e-3
+* Start loads between 40 uA and 10 mA with vea at the skip threshold. Below a few mA the loop skips half-cycles
+* and vea dithers at the threshold at which packets start, 16 to 17 mV above the ramp base in the first runs at 1
+* and 3 mA (3.3 V, tt). The bounds have margins because the control language reads 40e-6 one unit in the last place
+* below the parameter 4e-05, which started the first 40 uA runs here.
+if iload_now > 50e-6 and iload_now < 9e-3
   let vea_curve = vbase_v + vea_skip
   let vea_curve_v = vea_curve
   let voff_curve = $level - vea_curve
