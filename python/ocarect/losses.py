@@ -42,6 +42,7 @@ STAGE = "xps"
 # The classes must add up to the loss at the pins within this share, less what the ideal capacitors store.
 SUM_TOLERANCE = 0.01
 LEAK_TIE = 1e9
+ABSTOL = 1e-6
 
 SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -303,6 +304,10 @@ def probed_deck(title, text, header, schematic, voltages):
     lines = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     words = [f"{name}={value:.9g}" for name, value in nodesets.items()]
     lines += [".nodeset " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+
+    # Loosen abstol from 1 pA to 1 uA. With the ammeters' currents held to 1 pA the first 10 ns took 89 000 Newton
+    # iterations, against 6 300 at 1 uA and 400 without ammeters.
+    lines.append(f".option abstol={ABSTOL:g}")
 
     # Put the corner's header last, so that its parameters override the deck's defaults.
     deck = "\n".join([title, probed, *lines, f'.include "{header}"', ".end"]) + "\n"
