@@ -8,6 +8,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -49,8 +50,9 @@ def read_curves():
     return {(amplitude, load): read_point(amplitude, load) for amplitude in AMPLITUDES for load in LOADS}
 
 
-def read_step(out=BUILD / "step_3v0"):
+def read_step():
     """(time, vout, load current, caption) of the transistor-level load step."""
+    out = BUILD / "step_3v0"
     try:
         point = runs.point_folder(out, "step")
         table = read_table(point / "step.dat", ["v(vout)", "i(vload)"])
@@ -69,11 +71,25 @@ def checked(name, *arrays):
     return arrays
 
 
+def plain_log_axis(axes, prefixes=False):
+    """A log axis labelled 0.1, 1, 10, or with prefixes 1k, 10k, 1M."""
+    def label(value, _):
+        if not prefixes:
+            return f"{value:g}"
+        for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+            if value >= scale:
+                return f"{value / scale:g}{prefix}"
+        return f"{value:g}"
+
+    axes.set_xscale("log")
+    axes.xaxis.set_major_formatter(FuncFormatter(label))
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
-    print(f"plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
+    print(f"plots: wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
 def efficiency_bound(values, load):
@@ -105,7 +121,7 @@ def plot_efficiency(points, path):
         if bounded:
             axes.plot(*zip(*bounded), "v", color=colour)
     axes.plot([], [], "v", color="gray", label="bound, no packet")
-    axes.set_xscale("log")
+    plain_log_axis(axes)
     axes.set_xlabel("Current out of VOUT (mA)")
     axes.set_ylabel("Efficiency (%)")
     axes.set_ylim(0, 100)
@@ -119,16 +135,16 @@ def plot_efficiency(points, path):
 def plot_vout(points, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for amplitude in AMPLITUDES:
-        chosen = [(load * 1e3, values["vout_v"], values["settled"]) for (amp, load), (values, _) in
+        chosen = [(load * 1e3, 1e3 * (values["vout_v"] - 2.5), values["settled"]) for (amp, load), (values, _) in
                   sorted(points.items()) if amp == amplitude]
         load, vout, settled = map(np.array, zip(*chosen))
         colour = COLOURS[amplitude]
         axes.plot(load, vout, "-", color=colour, label=f"{amplitude:.1f} V")
         axes.plot(load[settled > 0], vout[settled > 0], "o", color=colour)
         axes.plot(load[settled == 0], vout[settled == 0], "o", color=colour, markerfacecolor="white")
-    axes.set_xscale("log")
+    plain_log_axis(axes)
     axes.set_xlabel("Load (mA)")
-    axes.set_ylabel("VOUT, window mean (V)")
+    axes.set_ylabel("VOUT less 2.5 V, window mean (mV)")
     axes.set_title("Output voltage, tt, extracted power stage")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="Amplitude")
@@ -138,10 +154,11 @@ def plot_vout(points, path):
 def plot_step(time, vout, load, path, model=None):
     """VOUT and the load current through the load step; model is (time, vout) of a model to overlay, or None."""
     time, vout, load = checked("transistor step", time, vout, load)
+    if model is not None:
+        model_time, model_vout = checked("model step", *model)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 1])
     top.plot(1e6 * time, vout, color="tab:blue", label="transistors")
     if model is not None:
-        model_time, model_vout = checked("model step", *model)
         top.plot(1e6 * model_time, model_vout, "--", color="tab:red", label="model")
         top.legend()
     top.set_ylabel("VOUT (V)")
@@ -163,13 +180,13 @@ def plot_loop_gain(responses, path):
     """Loop gain magnitude and phase; responses maps a label (40 uA, 10 mA) to (frequency Hz, dB, degrees)."""
     if not responses:
         raise ValueError("loop gain: no response to plot")
+    responses = {label: checked(f"loop gain at {label}", *response) for label, response in responses.items()}
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for label, response in responses.items():
-        frequency, magnitude, phase = checked(f"loop gain at {label}", *response)
+    for label, (frequency, magnitude, phase) in responses.items():
         top.plot(frequency, magnitude, label=label)
         bottom.plot(frequency, phase, label=label)
     top.axhline(0, color="black", linewidth=0.8)
-    top.set_xscale("log")
+    plain_log_axis(top, prefixes=True)
     top.set_ylabel("Magnitude (dB)")
     top.grid(True, which="both", alpha=0.3)
     top.legend(title="Load")
