@@ -68,7 +68,8 @@ crossings:
 	$(PYTHON) crossings/run.py
 
 # Datasheet runs at tt on the drawn power stage, outside CI: curves over load and amplitude, the loss split at
-# 3.3 V and 10 mA, and the load step at 3.0 V. Each writes its table or figures under build/curves.
+# 3.3 V and 10 mA, and the load step at 3.0 V, to 1.9 us as in CI and on to 4 us. Each writes its table or
+# figures under build/curves.
 .PHONY: curves losses step plots
 curves: build/pex/power_stage.spice
 	$(PYTHON) curves/run.py curves
@@ -78,6 +79,7 @@ losses: build/pex/power_stage.spice
 
 step: build/pex/power_stage.spice
 	$(PYTHON) curves/run.py step
+	$(PYTHON) curves/run.py step_long
 
 # Datasheet plots from the runs above, written into doc/
 plots:
