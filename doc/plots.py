@@ -1,5 +1,6 @@
 """Datasheet plots"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from ocarect import runs  # noqa: E402
 from ocarect.waveform import WaveformError, read_table  # noqa: E402
 
-BUILD = ROOT / "build" / "curves"
-DOC = ROOT / "doc"
+BUILD = Path("build/curves")
+DOC = Path("doc")
 AMPLITUDES = [3.0, 3.3, 3.4]
 LOADS = [40e-6, 0.3e-3, 1e-3, 3e-3, 10e-3]
 COLOURS = {3.0: "tab:blue", 3.3: "tab:orange", 3.4: "tab:green"}
@@ -50,13 +51,13 @@ def read_curves():
     return {(amplitude, load): read_point(amplitude, load) for amplitude in AMPLITUDES for load in LOADS}
 
 
-def read_step():
-    """(time, vout, load current, caption) of the transistor-level load step."""
-    out = BUILD / "step_3v0"
+def read_step(name="step_3v0", bench="step"):
+    """(time, vout, load current, caption) of a transistor-level load step."""
+    out = BUILD / name
     try:
-        point = runs.point_folder(out, "step")
+        point = runs.point_folder(out, bench)
         table = read_table(point / "step.dat", ["v(vout)", "i(vload)"])
-        return table["time"], table["v(vout)"], table["i(vload)"], runs.caption(out, "step")
+        return table["time"], table["v(vout)"], table["i(vload)"], runs.caption(out, bench)
     except WaveformError as error:
         raise MissingRun(f"{out}: {error}; run `make step`") from None
 
@@ -151,20 +152,29 @@ def plot_vout(points, path):
     save(figure, path)
 
 
-def plot_step(time, vout, load, path, model=None):
-    """VOUT and the load current through the load step; model is (time, vout) of a model to overlay, or None."""
+def plot_step(time, vout, load, path, model=None, longer=None):
+    """VOUT and the load current through the load step.
+
+    model is (time, vout) of a model to overlay, and longer (time, vout, load) of the same step run on further.
+    """
     time, vout, load = checked("transistor step", time, vout, load)
     if model is not None:
         model_time, model_vout = checked("model step", *model)
+    if longer is not None:
+        longer_time, longer_vout, longer_load = checked("longer step", *longer)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 1])
-    top.plot(1e6 * time, vout, color="tab:blue", label="transistors")
+    if longer is not None:
+        top.plot(1e6 * longer_time, 1e3 * (longer_vout - 2.5), color="tab:gray", label="run on to 4 us")
+        bottom.plot(1e6 * longer_time, 1e3 * longer_load, color="tab:gray")
+    top.plot(1e6 * time, 1e3 * (vout - 2.5), color="tab:blue", label="transistors")
     if model is not None:
-        top.plot(1e6 * model_time, model_vout, "--", color="tab:red", label="model")
+        top.plot(1e6 * model_time, 1e3 * (model_vout - 2.5), "--", color="tab:red", label="model")
+    if model is not None or longer is not None:
         top.legend()
-    top.set_ylabel("VOUT (V)")
+    top.set_ylabel("VOUT less 2.5 V (mV)")
     top.grid(True, alpha=0.3)
-    top.set_title("Load step 40 uA to 10 mA, 3.0 V, tt")
-    bottom.plot(1e6 * time, 1e3 * load, color="tab:gray")
+    top.set_title("Load step 40 uA to 10 mA, 3.0 V, tt, extracted power stage")
+    bottom.plot(1e6 * time, 1e3 * load, color="tab:blue")
     bottom.set_ylabel("Load (mA)")
     bottom.set_xlabel("Time (us)")
     bottom.grid(True, alpha=0.3)
@@ -199,9 +209,11 @@ def plot_loop_gain(responses, path):
 
 
 def main():
+    os.chdir(ROOT)
     try:
         points = read_curves()
         step = read_step()
+        longer = read_step("step_long_3v0", "step_long")
     except MissingRun as error:
         print(f"plots: missing input run {error}")
         return 1
@@ -216,8 +228,8 @@ def main():
     plot_vout(points, DOC / "curve_vout.png")
 
     time, vout, load, caption = step
-    print(f"plots: load step from {caption}")
-    plot_step(time, vout, load, DOC / "step_response.png")
+    print(f"plots: load step from {caption}, and run on to 4 us from {longer[3]}")
+    plot_step(time, vout, load, DOC / "step_response.png", longer=longer[:3])
     print("plots: the model's step overlay and loop gain are not drawn, since no model data is given")
     return 0
 

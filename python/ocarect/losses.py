@@ -8,8 +8,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from . import post
 from .waveform import WaveformError, average, read_binary_raw, read_operating_point
 
@@ -249,7 +247,7 @@ def split(table, elements, paths, names):
     return classes, pins, stage
 
 
-def inline(path, root, seen=()):
+def inline(path, seen=()):
     """The deck's text with its .include files read in, as ngspice would."""
     lines = []
     for line in path.read_text().splitlines():
@@ -261,13 +259,13 @@ def inline(path, root, seen=()):
         if not other.is_file():
             raise WaveformError(f"{path}: included file {match[1]} is missing")
         if other not in seen:
-            lines += inline(other, root, (*seen, path)).splitlines()
+            lines += inline(other, (*seen, path)).splitlines()
     return "\n".join(lines)
 
 
 def compose(deck, cells):
     """(title, netlist) of the bench with its includes read in and the cells ahead of it."""
-    title, body = inline(deck, deck.parent).split("\n", 1)
+    title, body = inline(deck).split("\n", 1)
     return title, cells + "\n" + re.sub(r"(?im)^\s*\.end\s*$", "", body)
 
 
