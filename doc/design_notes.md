@@ -489,6 +489,172 @@ xmrc at 1.5 um (tt, 13.8 ns, at 1.01 us), xmrd at 2.6 um (tt, 13.8 ns, at 0.16 u
 0.2 ns step ceiling on the deck's `tran`. The committed sawtooth has not stopped in any run so far, but the bench
 needs that ceiling before the sawtooth is changed again.
 
+## Datasheet curves
+
+The datasheet's steady-state curves, its loss split and its load step come from whole-circuit runs at tt with
+the drawn power stage, extracted as in CI. None of them is part of CI. You make them with four targets, each of
+which builds the extraction first if it is missing:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make curves` | bench `curve` of curves/ocarectifier.toml at 3.0, 3.3 and 3.4 V and at 40 uA, 0.3, 1, 3 and 10 mA, two at a time | build/curves/curves.md |
+| `make losses` | bench `losses` of curves/ocarectifier.toml at 3.3 V and 10 mA | build/curves/losses_3v3_10m.md |
+| `make step` | bench `step` of signoff/ocarectifier.toml at 3.0 V, then `step_long`, the same deck run on to 4 us | build/curves/step_3v0, build/curves/step_long_3v0 |
+| `make plots` | doc/plots.py on the runs above | doc/curve_efficiency.png, doc/curve_vout.png, doc/step_response.png |
+
+Every run folder holds run.json, with the commit it was run from, whether the work tree differed from it, and the
+CPU time of the whole `signoff sim` process. `make plots` prints the runs behind each figure and stops when one is
+missing. It also holds two functions for the averaged model, which no target calls yet: `plot_step_overlay`
+draws a model's step response over the transistor one, and `plot_loop_gain` draws loop gain magnitude and phase
+for any set of loads. Both take numpy arrays.
+
+### Curves over load and amplitude
+
+`curve` differs from `reg` only in the start of intermediate loads. It has the same surroundings, level search,
+0.65 us run, window of whole carrier periods and settling test. At 40 uA vea starts at the ramp base and at 10 mA
+at vea_heavy, as in `reg`. Between them the loop skips half-cycles and vea dithers at the threshold at which
+packets start, so these loads start with vea 17 mV above the ramp base (`vea_skip`). Its post prints `reg`'s
+figures, the mean current out of the vout pin (`iout_ma`) and the mean vea, and it reports a window that misses the
+settling test with `settled = 0` and its reasons instead of failing. `make curves` prints such a point as unsettled
+in the table, `make plots` draws it hollow, and `make curves` fails only when a point gives no figures.
+
+The figures below are from the run of `make curves` of commit 7b9abc0, at tt on the extracted power stage. Every
+point passed the settling test, and no run stopped. The machine was shared with other simulations, which shows in
+the CPU times: `reg` at 3.3 V and 10 mA took 73 s of transient CPU earlier the same day, and `curve` at that
+point 97 s in a first run and 135 s in this one.
+
+| Amplitude (V) | Load (mA) | VOUT (V) | Current out (mA) | Packets | Efficiency (%) | Loss (mW) | Drift (mV) | Transient CPU (s) | Run CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.0 | 0.04 | 2.5056 | -0.020 | 0 | no packet | 0.752 | -0.02 | 86 | 124 |
+| 3.0 | 0.3 | 2.5059 | -0.020 | 0 | no packet | 0.755 | -0.12 | 77 | 112 |
+| 3.0 | 1 | 2.5059 | 0.830 | 2 | 63.7 | 1.184 | -0.04 | 92 | 124 |
+| 3.0 | 3 | 2.5061 | 3.520 | 7 | 80.1 | 2.191 | +0.15 | 114 | 152 |
+| 3.0 | 10 | 2.5061 | 10.653 | 11 | 85.7 | 4.469 | +0.23 | 117 | 153 |
+| 3.3 | 0.04 | 2.5056 | -0.020 | 0 | no packet | 0.878 | -0.02 | 96 | 134 |
+| 3.3 | 0.3 | 2.5061 | -0.020 | 0 | no packet | 0.880 | -0.12 | 96 | 131 |
+| 3.3 | 1 | 2.5058 | 0.588 | 1 | 54.6 | 1.223 | -0.10 | 101 | 135 |
+| 3.3 | 3 | 2.5061 | 3.486 | 5 | 76.5 | 2.684 | +0.06 | 102 | 142 |
+| 3.3 | 10 | 2.5065 | 11.696 | 11 | 82.3 | 6.312 | +0.60 | 135 | 168 |
+| 3.4 | 0.04 | 2.5056 | -0.020 | 0 | no packet | 0.919 | -0.02 | 88 | 126 |
+| 3.4 | 0.3 | 2.5061 | -0.020 | 0 | no packet | 0.922 | -0.12 | 96 | 134 |
+| 3.4 | 1 | 2.5059 | 0.584 | 1 | 53.1 | 1.292 | -0.17 | 102 | 140 |
+| 3.4 | 3 | 2.5060 | 3.320 | 4 | 75.9 | 2.639 | +0.19 | 98 | 132 |
+| 3.4 | 10 | 2.5063 | 11.205 | 11 | 81.2 | 6.519 | +0.43 | 122 | 159 |
+
+The 15 runs took 2070 s of CPU, 1520 s of it in ngspice's transient analyses.
+
+The efficiency is that of the window, with the output power taken at the vout pin, so the charge that the 1 uF
+capacitor takes counts as output. It belongs to the window's current out of the vout pin, which is not the load.
+At 1 and 3 mA only 1 to 7 of the window's 11 half-cycles conduct, and at a 1 mA load 0.58 to 0.83 mA leaves
+the pin. At 10 mA VOUT still rises 0.2 to 0.6 mV over the window, and 10.7 to 11.7 mA leaves the pin. The
+efficiency is therefore plotted against that current. At 40 uA and 0.3 mA the window holds no packet, VOUT droops
+by the load and the rectifier draws 20 uA from VOUT, so the window has no efficiency. Its loss, 0.75 to 0.92 mW
+of which 260 uW is control power, flows with or without packets, and bounds the efficiency at those loads from
+above:
+
+| Amplitude (V) | 40 uA | 0.3 mA |
+|---|---|---|
+| 3.0 | at most 11.8 % | at most 49.9 % |
+| 3.3 | at most 10.2 % | at most 46.1 % |
+| 3.4 | at most 9.8 % | at most 44.9 % |
+
+VOUT stays between 2.5056 and 2.5065 V over every load and amplitude.
+
+![efficiency](curve_efficiency.png)
+
+Efficiency against the current out of the vout pin, from the runs build/curves/curve_* of commit 7b9abc0, tt,
+extracted power stage. Triangles are the bounds of the windows with no packet.
+
+![VOUT](curve_vout.png)
+
+VOUT less 2.5 V against the load, from the same runs.
+
+- **`reg` started intermediate loads far from their level.** Run at 1 and 3 mA (3.3 V) from `reg`'s start,
+  vea_heavy, vea fell 11 to 15 mV through the window while 7 to 9 mA left the vout pin. At 1 mA the window failed
+  the settling test (drift 2.5 mV), and at 3 mA it passed with 1.9 mV of drift and 8.4 mA out of the vout pin. A
+  start that rose with the load's 0.65th power (121 mV at 3 mA) gave 3.5 mA out at 3 mA, with vea at 116.6 mV on
+  average, 16.7 mV above the ramp base. The intermediate loads now start 17 mV above it.
+- **The first 40 uA runs started at the skip threshold.** The bench compared iload_now > 40e-6 to pick the
+  intermediate start. The control language reads 40e-6 one unit in the last place below the parameter 4e-05, so
+  40 uA also started 17 mV above the ramp base. The bounds are now 50e-6 and 9e-3.
+
+### Loss split at 10 mA
+
+`losses` is a command bench. It reads the netlist that `signoff sim` gives it and puts a 0 V source as an ammeter
+at every terminal of every device of the power stage, of every block instance of `ocarect` and of the rectifier's
+own pins. The deck is benches/losses.sp, which is `reg` at its 3.3 V and 10 mA point. The power of a device is
+the sum of v times i over its terminals, averaged over `reg`'s window of whole carrier periods, and the classes
+add up their devices. The extraction renumbers the devices, so each extracted device is named by the schematic
+device of the same model, nets and size, with drain and source taken either way round. Devices that are alike,
+such as the 13 decoupling capacitors, are paired in order, and a device without a counterpart stops the run. Bare
+capacitors (the extracted wiring and the wire loads of `ocarect`) and the extraction's 1e15 ohm tie of floating
+metal carry no ammeter, since over whole periods they dissipate nothing to speak of. The run fails when the
+classes differ by more than 1 % from the loss at the pins, which is the power into the pins less the power out of
+the vout pin, the output capacitor's charge counted as output. The power stage's own pins are checked against
+its devices in the same way.
+
+The split below is from the run of `make losses` of commit ef9c1a1, at tt on the extracted power stage, 3.3 V and
+10 mA. Its window passed the settling test, and its own `reg` figures match the `curve` run at that point within
+the ammeters' effect: VOUT 2.5065 V in both, efficiency 82.2 % against 82.3 %, loss 6.348 mW against 6.312 mW.
+The classes add up to 6.347 mW, 0.02 % under the loss at the pins, and the power stage's devices to 0.02 % under
+its own pins (5.854 mW).
+
+| Class | Loss (mW) | Share (%) |
+|---|---|---|
+| A PFET active diode | 1.822 | 28.7 |
+| B PFET active diode | 1.754 | 27.6 |
+| NFET clamp pair | 0.887 | 14.0 |
+| Level shifters and gate drivers (vmax) | 0.918 | 14.5 |
+| Input buffers of the stage (vdd) | 0.009 | 0.1 |
+| vmax selectors and their reference | 0.445 | 7.0 |
+| Start-up device | 0.000 | 0.0 |
+| vmax decoupling | 0.018 | 0.3 |
+| Clock recovery | 0.249 | 3.9 |
+| Sawtooth | 0.025 | 0.4 |
+| Error amplifier | 0.084 | 1.3 |
+| PWM comparator | 0.066 | 1.0 |
+| Control logic | 0.013 | 0.2 |
+| Bias | 0.056 | 0.9 |
+| Control blocks in all | 0.493 | 7.8 |
+| Sum of the classes | 6.347 | 100.0 |
+| Loss at the pins | 6.348 | 100.0 |
+
+The two PFET active diodes take 56 % of the loss, and the level shifters and drivers on vmax and the clamp pair
+about 14 % each. The control blocks take 0.49 mW: 0.27 mW from vdd, 0.17 mW through the clock recovery
+comparators' inputs on rfa and rfb (87 uW each), and 0.05 mW from vout (25 uW into the error amplifier's divider,
+13 uW into each clock recovery comparator). The input buffers of the stage take the other 9 uW of the 278 uW of
+control power.
+
+- **Operating point failed with the ammeters in.** The level search's operating point failed, gmin stepping,
+  source stepping and ngspice's transient fallback included, so the run had no level. The bench now first runs
+  the level search without ammeters, and gives every node and every ammeter's device node its voltage as a
+  nodeset.
+- **Newton held back by the ammeters' currents.** With abstol at 1 pA, the first 10 ns took 89 000 Newton
+  iterations, against 400 without ammeters. At 1 uA they take 6 300, as at 1 mA, with 29 iterations a time point
+  against 3. The bench sets abstol to 1 uA, and the run of 0.65 us still took 1047 s of transient CPU (1085 s in
+  all), about ten times `reg`. The first try at 1 pA was stopped by the 30-minute limit of `signoff sim`, so the
+  bench has 60 minutes.
+
+### Load step
+
+The transistor load step is the `step` bench of signoff/ocarectifier.toml at 3.0 V, run with `make step`. It
+reports an undershoot of 6.5 mV and a settling time of 0 us, since VOUT never leaves the 25 mV band. The run ends
+at 1.9 us while VOUT still falls at about 3.5 mV/us, so that undershoot is the droop at the end of the run and not
+the lowest VOUT. `step_long` runs the same deck on to 4 us. The two runs agree to 1.9 us, and VOUT reaches its
+lowest 2.9 us after the step, 7.9 mV below its level before it, and has risen by only 0.1 mV (ripple averaged)
+by 4 us. The `step_undershoot` row (at most 120 mV) is met either way, but its figure in CI is the droop at
+1.9 us, which at this point is 1.4 mV short of the true undershoot.
+
+| Run | Commit | Undershoot (mV) | Settling (us) | Transient CPU (s) | Run CPU (s) |
+|---|---|---|---|---|---|
+| `step`, 1.9 us | ef9c1a1 | 6.5 | 0 | 317 | 348 |
+| `step_long`, 4 us | ae431e5 | 7.9 | 0 | 765 | 797 |
+
+![load step](step_response.png)
+
+VOUT less 2.5 V and the load current through the step from 40 uA to 10 mA in 100 ns, 3.0 V, from the runs
+build/curves/step_3v0 (commit ef9c1a1) and build/curves/step_long_3v0 (commit ae431e5), tt, extracted power stage.
+
 ## Power stage layout
 
 layout/power_stage.py draws the cell `power_stage` from the kit's PCells and writes build/gds/power_stage.gds
