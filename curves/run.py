@@ -56,6 +56,7 @@ def run_all(jobs, parallel):
         record = {"commit": head, "clean": clean, "command": " ".join(command),
                   "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - start, 1),
                   "exit": os.waitstatus_to_exitcode(status)}
+        out.mkdir(exist_ok=True)
         (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
         print(f"curves: {out.name} done, exit {record['exit']}, {record['cpu_s']:g} s CPU", flush=True)
 
