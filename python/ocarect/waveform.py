@@ -1,5 +1,6 @@
 """Waveform files written by the benches."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -61,3 +62,47 @@ def average(time, values):
     if span <= 0:
         raise WaveformError("an average over no time")
     return np.trapezoid(values, time) / span
+
+
+def read_binary_raw(path, needed=()):
+    """Read a binary ngspice raw file of one real transient into {name: array}.
+
+    Names are lower case as ngspice writes them (v(node), i(source)), and the scale is named time.
+    """
+    names, values = raw_vectors(path)
+    table = {name: values[:, index].copy() for index, name in enumerate(names)}
+    table["time"] = table.pop(names[0])
+    check(table, needed, str(path))
+    return table
+
+
+def read_operating_point(path):
+    """{name: value} from a binary ngspice raw file of one operating point."""
+    names, values = raw_vectors(path)
+    if len(values) != 1:
+        raise WaveformError(f"{path}: {len(values)} points, not the one of an operating point")
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: a value is not a number")
+    return dict(zip(names, values[0].tolist()))
+
+
+def raw_vectors(path):
+    """(lower-case names, points x vectors array) of a binary ngspice raw file of real values."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise WaveformError(f"{path}: not a binary raw file")
+    text = head.decode(errors="replace")
+    count = re.search(r"No\. Variables:\s*(\d+)", text)
+    points = re.search(r"No\. Points:\s*(\d+)", text)
+    flags = re.search(r"Flags:\s*(\S+)", text)
+    if not count or not points or not flags or flags[1].lower() != "real":
+        raise WaveformError(f"{path}: no variable or point count of a real analysis")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", text.split("Variables:\n", 1)[-1], re.M)
+    count, points = int(count[1]), int(points[1])
+    if len(names) != count or len(body) != 8 * count * points:
+        raise WaveformError(f"{path}: {len(body)} bytes for {points} points of {len(names)} of {count} vectors")
+    return [name.lower() for name in names], np.frombuffer(body, dtype="<f8").reshape(points, count)
