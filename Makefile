@@ -104,6 +104,11 @@ step: build/pex/power_stage.spice
 	$(PYTHON) curves/run.py step
 	$(PYTHON) curves/run.py step_long
 
+# The model benches at tt, kept under build/model for the plots
+.PHONY: model-runs
+model-runs: build/pex/power_stage.spice
+	$(PYTHON) curves/run.py model
+
 # Datasheet plots from the runs above, written into doc/
 plots:
 	$(PYTHON) doc/plots.py

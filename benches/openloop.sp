@@ -1,8 +1,8 @@
 ocarectifier open-loop output at up to three held error voltages
 .include openloop.inc
 .include surroundings.inc
-.param amp=3.3 rload=125 vctl_start=0.44 levels=3 dwell=1.1u hold=0.1u
-.param vea1=0.19 vea2=0.23 vea3=0.29 vout1=2.5 vout2=2.6 vout3=2.7
+.param amp=3.3 rload=125 vctl_start=0.44 levels=3 dwell=0.9u hold=0.1u
+.param vea1=0.19 vea2=0.23 vea3=0.27 vout1=2.5 vout2=2.6 vout3=2.7
 .param carrier=13.56meg
 .param cout=10n
 .csparam tstop={levels*dwell}

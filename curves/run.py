@@ -152,6 +152,22 @@ def step(arguments, long=False):
     return 0
 
 
+def model_runs(arguments):
+    """The model benches at tt, for the datasheet's model plots."""
+    out = Path("build/model")
+    if not arguments.reuse:
+        run_all([(out / "loop", ["signoff/ocarectifier.toml", "model_loop"]),
+                 (out / "step", ["signoff/ocarectifier.toml", "model_step"])], 2)
+    for name, bench in (("loop", "model_loop"), ("step", "model_step")):
+        try:
+            values, _ = runs.figures(runs.point_folder(out / name, bench) / "command.log")
+        except WaveformError as error:
+            print(f"model: no figures from {out / name}: {error}")
+            return 1
+        print(f"model: {runs.caption(out / name, bench)}: " + ", ".join(f"{key} {value:g}" for key, value in values.items()))
+    return 0
+
+
 def write_table(path, lines):
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -160,12 +176,13 @@ def write_table(path, lines):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["curves", "losses", "step", "step_long"])
+    parser.add_argument("what", choices=["curves", "losses", "step", "step_long", "model"])
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/curves")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (default 2)")
     parser.add_argument("--schematic", action="store_true", help="losses on the schematic power stage")
     arguments = parser.parse_args()
-    actions = {"curves": curves, "losses": losses_split, "step": step, "step_long": lambda given: step(given, True)}
+    actions = {"curves": curves, "losses": losses_split, "step": step, "step_long": lambda given: step(given, True),
+               "model": model_runs}
     sys.exit(actions[arguments.what](arguments))
 
 

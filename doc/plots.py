@@ -1,5 +1,6 @@
 """Datasheet plots"""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -13,10 +14,11 @@ from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from ocarect import runs  # noqa: E402
+from ocarect import model, runs  # noqa: E402
 from ocarect.waveform import WaveformError, read_table  # noqa: E402
 
 BUILD = Path("build/curves")
+BUILD_MODEL = Path("build/model")
 DOC = Path("doc")
 AMPLITUDES = [3.0, 3.3, 3.4]
 LOADS = [40e-6, 0.3e-3, 1e-3, 3e-3, 10e-3]
@@ -152,7 +154,7 @@ def plot_vout(points, path):
     save(figure, path)
 
 
-def plot_step(time, vout, load, path, model=None, longer=None, label="transistors"):
+def plot_step(time, vout, load, path, model=None, longer=None, label="transistors", amplitude=3.0):
     """VOUT and the load current through the load step.
 
     model is (time, vout) of a model to overlay, and longer (time, vout, load) of the same step run on further.
@@ -173,7 +175,7 @@ def plot_step(time, vout, load, path, model=None, longer=None, label="transistor
         top.legend()
     top.set_ylabel("VOUT less 2.5 V (mV)")
     top.grid(True, alpha=0.3)
-    top.set_title("Load step 40 uA to 10 mA, 3.0 V, tt, extracted power stage")
+    top.set_title(f"Load step 40 uA to 10 mA, {amplitude:.1f} V, tt, extracted power stage")
     bottom.plot(1e6 * time, 1e3 * load, color="tab:blue")
     bottom.set_ylabel("Load (mA)")
     bottom.set_xlabel("Time (us)")
@@ -181,9 +183,54 @@ def plot_step(time, vout, load, path, model=None, longer=None, label="transistor
     save(figure, path)
 
 
-def plot_step_overlay(time, vout, load, model_time, model_vout, path):
+def plot_step_overlay(time, vout, load, model_time, model_vout, path, amplitude=3.3):
     """The model's step response over the transistor one, both from the same load step."""
-    plot_step(time, vout, load, path, model=(model_time, model_vout))
+    plot_step(time, vout, load, path, model=(model_time, model_vout), amplitude=amplitude)
+
+
+def plot_width(widths, efficiency, chosen, path):
+    """The model's efficiency at 10 mA against the PFET width, with the drawn width marked."""
+    widths, efficiency = checked("efficiency over width", widths, efficiency)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(widths, efficiency, color="tab:blue")
+    axes.axvline(chosen, color="tab:red", linestyle="--", label=f"drawn, {chosen:g} um")
+    axes.set_xlabel("Width of each PFET active diode (um)")
+    axes.set_ylabel("Efficiency (%)")
+    axes.set_title("Model: efficiency at 3.3 V and the loss split's load, tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, path)
+
+
+def read_model():
+    """The tt model runs of make model-runs: loop gain, the fitted model, and both steps."""
+    try:
+        loop = runs.point_folder(BUILD_MODEL / "loop", "model_loop")
+        step = runs.point_folder(BUILD_MODEL / "step", "model_step")
+        gain = np.loadtxt(loop / "loop_gain.dat")
+        fitted = json.loads((loop / "model.json").read_text())
+        transistors = read_table(step / "step" / "step.dat", ["v(vout)", "i(vload)"])
+        averaged = read_table(step / "model_step" / "step.dat", ["v(vout)"])
+    except (WaveformError, OSError, ValueError) as error:
+        raise MissingRun(f"{BUILD_MODEL}: {error}; run `make model-runs`") from None
+    return gain, fitted, transistors, averaged
+
+
+def read_losses():
+    """The loss split of make losses, in W, grouped as the model scales them, and its output current."""
+    out = BUILD / "losses_3v3_10m"
+    try:
+        values, _ = runs.figures(runs.point_folder(out, "losses") / "command.log")
+        groups = {"pfet": values["pfet_a_mw"] + values["pfet_b_mw"], "nfet": values["clamp_mw"],
+                  "drive": values["drivers_mw"],
+                  "fixed": values["sum_mw"] - values["pfet_a_mw"] - values["pfet_b_mw"] - values["clamp_mw"]
+                  - values["drivers_mw"]}
+        # output power from the efficiency and the loss, both of the same window
+        output = values["loss_mw"] * values["eff_pct"] / (100 - values["eff_pct"])
+        current = output / values["vout_v"] * 1e-3
+    except (WaveformError, KeyError) as error:
+        raise MissingRun(f"{out}: {error}; run `make losses`") from None
+    return {name: value * 1e-3 for name, value in groups.items()}, values, current
 
 
 def plot_loop_gain(responses, path):
@@ -230,7 +277,26 @@ def main():
     time, vout, load, caption = step
     print(f"plots: load step from {caption}, and run on to 4 us from {longer[3]}")
     plot_step(time, vout, load, DOC / "step_response.png", longer=longer[:3], label="step, to 1.9 us")
-    print("plots: the model's step overlay and loop gain are not drawn, since no model data is given")
+    try:
+        gain, fitted, transistors, averaged = read_model()
+        losses, loss_figures, current = read_losses()
+    except MissingRun as error:
+        print(f"plots: missing input run {error}")
+        return 1
+    print(f"plots: model from {runs.caption(BUILD_MODEL / 'loop', 'model_loop')} and "
+          f"{runs.caption(BUILD_MODEL / 'step', 'model_step')}")
+    plot_step_overlay(transistors["time"], transistors["v(vout)"], transistors["i(vload)"], averaged["time"],
+                      averaged["v(vout)"], DOC / "step_model.png")
+    plot_loop_gain({"10 mA": (gain[:, 0], 20 * np.log10(gain[:, 1]), gain[:, 2]),
+                    "40 uA": (gain[:, 0], 20 * np.log10(gain[:, 3]), gain[:, 4])}, DOC / "loop_gain.png")
+    plant = model.Rectifier(**fitted["plant"])
+    load = current
+    widths = np.linspace(600, 7200, 45)
+    efficiency, ron = model.efficiency_over_width(plant, losses, widths, 2400, loss_figures["vout_v"], load)
+    print(f"plots: efficiency over width from the model fitted at tt and the loss split of "
+          f"{runs.caption(BUILD / 'losses_3v3_10m', 'losses')}; the PFET's share of Rs is {ron:.2f} ohm at 2400 um, "
+          f"the best width {widths[np.argmax(efficiency)]:.0f} um at {efficiency.max():.1f} %")
+    plot_width(widths, efficiency, 2400, DOC / "efficiency_width.png")
     return 0
 
 

@@ -131,3 +131,29 @@ def test_step_simulation_droops_by_the_charge_balance():
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(WaveformError):
         model_bench.read_table(tmp_path / "openloop.dat", ("v(vout)",))
+
+
+def test_efficiency_over_width_returns_the_measured_split_at_the_drawn_width():
+    losses = {"pfet": 3.5e-3, "nfet": 0.9e-3, "drive": 0.9e-3, "fixed": 1.0e-3}
+    efficiency, ron = model.efficiency_over_width(PLANT, losses, [2400.0], 2400.0, 2.5, 11e-3)
+    output = 2.5 * 11e-3
+    assert efficiency[0] == pytest.approx(100 * output / (output + sum(losses.values())), rel=1e-9)
+    assert 0 < ron < PLANT.rs
+
+
+def test_efficiency_over_width_trades_conduction_against_drive():
+    losses = {"pfet": 3.5e-3, "nfet": 0.9e-3, "drive": 0.9e-3, "fixed": 1.0e-3}
+    efficiency, _ = model.efficiency_over_width(PLANT, losses, [800.0, 2400.0, 40000.0], 2400.0, 2.5, 11e-3)
+    assert efficiency[1] > efficiency[0]
+    assert efficiency[1] > efficiency[2]
+    with pytest.raises(ValueError):
+        model.efficiency_over_width(PLANT, {"pfet": 3.5e-3}, [2400.0], 2400.0, 2.5, 11e-3)
+
+
+def test_balance_of_two_held_points_is_where_the_load_takes_the_current():
+    # a rectifier giving 30 mA at 2.4 V and 10 mA at 2.8 V, against 125 ohm
+    low, high = (0.2, 80.0, 2.4, 30e-3), (0.2, 280.0, 2.8, 10e-3)
+    level = model_bench.balance(low, high, 125.0)
+    current = 30e-3 + (level - 2.4) * (10e-3 - 30e-3) / 0.4
+    assert level / 125.0 == pytest.approx(current, rel=1e-9)
+    assert model_bench.balance(high, low, 125.0) == pytest.approx(level, rel=1e-12)

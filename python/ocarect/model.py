@@ -162,6 +162,49 @@ def fit(plant, points, guess=5.0):
     return trial(solution.x), worst
 
 
+def conduction_square(plant, vout, vea):
+    """Integral of the PFET current squared over one half-cycle's conduction (A2 s)."""
+    start, length = plant.conduction(vout, vea)
+    if length <= 0:
+        return 0.0
+    t = np.linspace(start, start + length, 2001)
+    current = (plant.amp * np.sin(plant.omega * t) - vout) / plant.rs
+    return float(np.trapezoid(current ** 2, t))
+
+
+def efficiency_over_width(plant, losses, widths, width, vout, iload):
+    """Efficiency (%) against PFET width, scaled from the losses measured at one width.
+
+    losses holds the measured split in W at that width and load: pfet (both active diodes), nfet, drive (level
+    shifters and drivers, which charge the PFET gates), and fixed (selectors, control and the rest). The PFET's
+    share of Rs is found from its measured loss, and scales as width / W; the drive scales with W; the NFET loss
+    follows the current squared.
+    """
+    for name in ("pfet", "nfet", "drive", "fixed"):
+        if not np.isfinite(losses.get(name, np.nan)) or losses[name] < 0:
+            raise ValueError(f"the loss split has no {name} figure")
+    rate, square = packets(plant, vout, iload)
+    ron = losses["pfet"] / (rate * square)
+    if ron >= plant.rs:
+        raise ValueError(f"the PFET's share, {ron:.2f} ohm, is not below Rs, {plant.rs:.2f} ohm")
+    result = []
+    for w in np.atleast_1d(widths):
+        scaled = replace(plant, rs=plant.rs - ron + ron * width / w)
+        w_rate, w_square = packets(scaled, vout, iload)
+        loss = (w_rate * w_square * ron * width / w + losses["nfet"] * w_rate * w_square / (rate * square)
+                + losses["drive"] * w / width + losses["fixed"])
+        result.append(100 * vout * iload / (vout * iload + loss))
+    return np.array(result), ron
+
+
+def packets(plant, vout, iload):
+    """Packets a second and the PFET current squared integrated over one packet, by width or by skipping."""
+    smallest = plant.packet(vout)
+    if 2 * plant.carrier * smallest >= iload:
+        return iload / smallest, conduction_square(plant, vout, plant.vbase + 1e-9)
+    return 2 * plant.carrier, conduction_square(plant, vout, vea_for(plant, vout, iload))
+
+
 def loop_gain_pwm(plant, amp_model, vout, iload, cout, freq, delay=None):
     """Loop gain at a load that every half-cycle serves by width, the vea that carries it found first."""
     vea = vea_for(plant, vout, iload + vout / amp_model.rdiv)
@@ -195,16 +238,19 @@ def loop_gain(plant, amp_model, vout, iload, cout, freq):
     return loop_gain_pwm(plant, amp_model, vout, iload, cout, freq)[0], "width"
 
 
-def vea_for(plant, vout, iload):
-    """vea at which the average current equals iload at this vout."""
+def vea_for(plant, vout, iload, reach=0.5):
+    """vea at which the average current equals iload at this vout, within reach of the window.
+
+    The error amplifier's clamp stops vea at about half the window; an open-loop bench may command more.
+    """
     def excess(vea):
         return plant.current(vout, vea) - iload
     low = plant.vbase + 1e-6
-    high = plant.vbase + 0.5 * (plant.vtop - plant.vbase)
+    high = plant.vbase + reach * (plant.vtop - plant.vbase)
     if excess(low) > 0:
         raise ValueError("the smallest packet already exceeds this load")
     if excess(high) < 0:
-        raise ValueError("this load needs more than half the window")
+        raise ValueError(f"this load needs more than {reach:g} of the window")
     return optimize.brentq(excess, low, high, xtol=1e-9)
 
 

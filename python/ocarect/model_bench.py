@@ -9,24 +9,27 @@ model, fitted to transistor runs made here at the same corner.
 
 import sys
 import time
-from dataclasses import replace
+import json
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, spice
+from . import model, post, spice
 from .waveform import WaveformError, read_table, window, average
 
 AMP = 3.3
 CARRIER = 13.56e6
 COUT = 1e-6
 SWEEP_LOAD = 125.0
-SWEEP_DWELL = 1.1e-6
+SWEEP_DWELL = 0.9e-6
 SWEEP_HOLD = 0.1e-6
-HELD_DWELL = 0.35e-6
+HELD_DWELL = 0.3e-6
+SPREAD = 0.04
 LOOP_TARGETS = (2.5, 2.6, 2.7)
-HELD_TARGETS = (2.5, 2.7)
-SETTLE_WINDOW = 0.4e-6
+STEP_TARGETS = (2.55,)
+SETTLE_PERIODS = 4
+SETTLED = 0.002
 RS_GUESS = 5.0
 
 
@@ -101,20 +104,19 @@ def plant_from(figures, amp):
 
 def sweep_levels(plant, targets, rload):
     """vea levels that put the plant at the target outputs."""
-    return [model.vea_for(plant, target, target / rload) for target in targets]
+    return [model.vea_for(plant, target, target / rload, reach=0.8) for target in targets]
 
 
 def padded(values):
     return list(values) + [values[-1]] * (3 - len(values))
 
 
-def held_point(folder, plant, target, vctl_start, rload=SWEEP_LOAD):
-    """One open-loop point with vout held at target by the bench servo: vea, the load that would settle there, vout.
+def held_point(folder, plant, vea, target, vctl_start, rload=SWEEP_LOAD):
+    """One open-loop point with vea held and vout held at target by the bench servo.
 
     With vout held, the rectifier's average current is the load's less the servo's, and it settles within a few
-    periods, so this point sets the start of the sweep.
+    periods. Returns (vea, the load that would settle at this vout, vout, the rectifier's current).
     """
-    vea = sweep_levels(plant, [target], rload)[0]
     params = {"amp": plant.amp, "rload": rload, "vctl_start": vctl_start, "levels": 1, "dwell": HELD_DWELL,
               "hold": HELD_DWELL - 2e-9, "vea1": vea, "vea2": vea, "vea3": vea, "vout1": target, "vout2": target,
               "vout3": target}
@@ -132,21 +134,29 @@ def held_point(folder, plant, target, vctl_start, rload=SWEEP_LOAD):
         raise spice.SimulationError(f"the rectifier gives {own * 1e3:.3f} mA at the held point")
     held = average(part["time"], part["v(xdut.vea)"])
     say(f"held point: vea {held:.4f} V, vout {vout:.4f} V, rectifier {own * 1e3:.3f} mA, {cpu:.0f} s CPU")
-    return held, vout / own, vout
+    return held, vout / own, vout, own
 
 
-def open_loop(folder, plant, targets, vctl_start, rload=SWEEP_LOAD):
+def balance(low, high, rload):
+    """The vout between two held points at one vea where the rectifier's current equals the load's."""
+    (_, _, v1, i1), (_, _, v2, i2) = low, high
+    excess1, excess2 = i1 - v1 / rload, i2 - v2 / rload
+    if excess1 == excess2:
+        raise spice.SimulationError("the held points give the same excess current")
+    return v1 + (v2 - v1) * excess1 / (excess1 - excess2)
+
+
+def open_loop(folder, plant, levels, starts, vctl_start, rload=SWEEP_LOAD):
     """The open-loop transistor sweep: vea held at each level in turn, 10 nF on VOUT.
 
-    The servo holds vout at the plant's expected output for the first SWEEP_HOLD of each level and then lets it
-    go. A point counts once its straight-line trend over the last SETTLE_WINDOW moves by less than the 2 mV that
-    every steady-state bench allows.
+    Each level starts with vout held at its balance, found from held points at the same vea, for SWEEP_HOLD, and
+    then runs free. A point counts once the mean of its last SETTLE_PERIODS periods lies within SETTLED of vout
+    (0.2 %, a twenty-fifth of the 5 % that the model must hold) of the mean of the periods before.
     """
-    levels = sweep_levels(plant, targets, rload)
     params = {"amp": plant.amp, "rload": rload, "vctl_start": vctl_start, "levels": len(levels),
               "dwell": SWEEP_DWELL, "hold": SWEEP_HOLD}
     params.update({f"vea{k + 1}": value for k, value in enumerate(padded(levels))})
-    params.update({f"vout{k + 1}": value for k, value in enumerate(padded(list(targets)))})
+    params.update({f"vout{k + 1}": value for k, value in enumerate(padded(list(starts)))})
     run_folder = spice.prepare("benches/openloop.sp", Path(folder) / "openloop", params)
     _, cpu = spice.run(run_folder)
     say(f"open-loop sweep: {len(levels) * SWEEP_DWELL * 1e6:.1f} us of carrier, {cpu:.0f} s CPU")
@@ -154,21 +164,28 @@ def open_loop(folder, plant, targets, vctl_start, rload=SWEEP_LOAD):
     points = []
     for index in range(len(levels)):
         stop = (index + 1) * SWEEP_DWELL
-        # straight-line trend over the last SETTLE_WINDOW, as the steady-state benches take it
-        last = window(table, stop - SETTLE_WINDOW, stop)
-        vout, drift = measure.level_and_drift(last["time"], last["v(vout)"])
+        # means of the last two blocks of SETTLE_PERIODS carrier periods, so that the trim's dither averages out
+        block = SETTLE_PERIODS / CARRIER
+        last = window(table, stop - block, stop)
+        before = window(table, stop - 2 * block, stop - block)
+        vout = average(last["time"], last["v(vout)"])
+        moved = vout - average(before["time"], before["v(vout)"])
         held = average(last["time"], last["v(xdut.vea)"])
-        say(f"point {index + 1}: vea {held:.4f} V, {rload:g} ohm, vout {vout:.4f} V (expected "
-            f"{targets[index]:.4f} V), drift {drift * 1e3:+.2f} mV over the last {SETTLE_WINDOW * 1e6:g} us")
-        if abs(drift) >= post.DRIFT_LIMIT:
-            raise spice.SimulationError(f"open-loop point {index + 1} has not settled: vout drifts "
-                                        f"{drift * 1e3:+.2f} mV, not under {post.DRIFT_LIMIT * 1e3:g} mV")
+        say(f"point {index + 1}: vea {held:.4f} V, {rload:g} ohm, vout {vout:.4f} V (started at "
+            f"{starts[index]:.4f} V), {moved * 1e3:+.2f} mV from the {SETTLE_PERIODS} periods before")
+        if abs(moved) >= SETTLED * vout:
+            raise spice.SimulationError(f"open-loop point {index + 1} has not settled: vout moved {moved * 1e3:+.2f} mV, "
+                                        f"not under {SETTLED * vout * 1e3:.1f} mV")
         points.append((held, rload, vout))
     return points, cpu
 
 
-def fitted_plant(folder, amp, targets):
-    """The plant at this corner: Rs and the conduction tail from two held points, then from the sweep if asked."""
+def fitted_plant(folder, amp, targets, sweep):
+    """The plant at this corner, fitted to held points at each target, then to the settled sweep if asked.
+
+    At each target a vea from the guessed plant is held with vout held SPREAD below and above the target. These
+    pairs give Rs and the conduction tail, and each pair's balance is where the sweep starts that level.
+    """
     window_s = model.Rectifier(amp=amp, carrier=CARRIER, rs=1, d_on=0, d_off=0, d_window=0, t_min=0,
                                vbase=0, vtop=1).window(2.5)
     figures = block_figures(Path(folder) / "blocks", window_s)
@@ -176,12 +193,18 @@ def fitted_plant(folder, amp, targets):
 
     # start the ramp trim where the sawtooth's own bench settled it for this window
     vctl = need(figures, "sawtooth_trim", "vctl_v")
-    held = [held_point(Path(folder) / f"held_{k + 1}", plant, target, vctl) for k, target in enumerate(HELD_TARGETS)]
-    plant, _ = model.fit(plant, held, RS_GUESS)
+    levels = sweep_levels(plant, targets, SWEEP_LOAD)
+    held, starts = [], []
+    for k, (vea, target) in enumerate(zip(levels, targets)):
+        pair = [held_point(Path(folder) / f"held_{k + 1}_{side}", plant, vea, target + shift, vctl)
+                for side, shift in (("low", -SPREAD), ("high", SPREAD))]
+        held += pair
+        starts.append(balance(*pair, SWEEP_LOAD))
+    plant, _ = model.fit(plant, [point[:3] for point in held], RS_GUESS)
     say(f"from the held points: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
     worst = None
-    if targets:
-        points, _ = open_loop(folder, plant, targets, vctl)
+    if sweep:
+        points, _ = open_loop(folder, plant, levels, starts, vctl)
         plant, worst = model.fit(plant, points, plant.rs)
         say(f"from the sweep: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
         for vea, rload, vout in points:
@@ -190,7 +213,7 @@ def fitted_plant(folder, amp, targets):
 
 
 def loop(folder):
-    plant, amp_model, worst, _ = fitted_plant(folder, AMP, LOOP_TARGETS)
+    plant, amp_model, worst, _ = fitted_plant(folder, AMP, LOOP_TARGETS, sweep=True)
     freq = np.logspace(2, 8, 1200)
     heavy, regime_10m = model.loop_gain(plant, amp_model, 2.5, 10e-3, COUT, freq)
     pm_10m, fc_10m = model.phase_margin(freq, heavy)
@@ -198,6 +221,8 @@ def loop(folder):
     pm_40u, fc_40u = model.phase_margin(freq, light)
     say(f"smallest packet {plant.packet(2.5) * 1e12:.0f} pC; 10 mA served by {regime_10m}, crossover "
         f"{fc_10m / 1e3:.0f} kHz; 40 uA served by {regime_40u}, crossover {fc_40u / 1e3:.1f} kHz")
+    (Path(folder) / "model.json").write_text(json.dumps({"plant": asdict(plant), "error_amp": asdict(amp_model)},
+                                                        indent=1))
     np.savetxt(Path(folder) / "loop_gain.dat", np.column_stack([freq, np.abs(heavy), np.angle(heavy, deg=True),
                np.abs(light), np.angle(light, deg=True)]), header="freq mag_10m deg_10m mag_40u deg_40u")
     print("source = averaged model, fitted to this corner's transistor sweep and block benches")
@@ -222,7 +247,7 @@ def model_step_run(folder, plant, amp_model, vea_start):
 
 
 def step(folder):
-    plant, amp_model, _, figures = fitted_plant(folder, AMP, ())
+    plant, amp_model, _, figures = fitted_plant(folder, AMP, STEP_TARGETS, sweep=False)
     run_folder = spice.prepare("benches/step.sp", Path(folder) / "step", {"amp": AMP})
     _, cpu = spice.run(run_folder)
     say(f"transistor step: {cpu:.0f} s CPU")

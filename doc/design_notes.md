@@ -211,24 +211,30 @@ the GBW and the DC gain; clkrec_delay, pwmcmp_delay, driver and ctrl_gating for 
 sawtooth_trim for the ramp ends; skip_threshold for the skip threshold), then fit the plant to open-loop transistor
 runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125 ohm load).
 
-- Two points with vout held by the bench servo at 2.5 and 2.7 V give Rs and the conduction tail, the conduction
-  that outlasts the measured turn-off while the PFET's gate rises through its threshold. With vout held, the
-  rectifier's own current is the load's less the servo's, and it settles within a few periods.
-- `model_loop` then steps vea through three levels that the fitted model puts at 2.5, 2.6 and 2.7 V. The servo holds
-  vout at that level for the first 0.1 us of each and then lets it go for 1 us. A point counts only if VOUT's
-  straight-line trend over its last 0.4 us moves by less than 2 mV, the limit of every steady-state bench. The
-  plant is fitted again to these settled points, and sweep_err_pct is the worst error of the model against them.
-- `model_step` runs the transistor `step` bench at 3.3 V and the model from the same start: VOUT at its level and
+- At each of three vea levels, which the model with a guessed Rs puts at 2.5, 2.6 and 2.7 V, the bench servo
+  holds vout 40 mV below and above that level for 0.3 us. With vout held, the rectifier's own current is the
+  load's less the servo's, and it settles within a few periods. The six points give Rs and the conduction tail,
+  the conduction that outlasts the measured turn-off while the PFET's gate rises through its threshold. Each pair
+  also gives the vout at which the rectifier's current meets the load's, by linear interpolation.
+- `model_loop` then steps vea through the three levels in one run. The servo holds vout at each level's balance for
+  the first 0.1 us, and then lets it go for 0.8 us. A point counts only if the mean of its last four carrier
+  periods lies within 0.2 % of VOUT (a twenty-fifth of the 5 % that the model must hold) of the mean of the four
+  before. The trim's dither moves 10 nF by about 2 mV from period to period, so a straight-line trend over a few
+  periods cannot serve. The plant is fitted again to these settled points, and sweep_err_pct is the worst error of
+  the model against them.
+- `model_step` fits Rs and the tail to one held pair around 2.55 V, and runs the transistor `step` bench at 3.3 V
+  and the model from the same start: VOUT at its level and
   vea at vbase as the bench's operating point finds it, 5 to 6 mV below vbase in operation, because each sawtooth
   reset lifts the passive tap.
 
 | Failure met while fitting | Cause | Fix |
 |---|---|---|
 | points near the shortest pulse drifted 1.5 mV a period after 1.4 us | with a short conduction the rectifier is nearly a current source, so VOUT approaches with up to RL times 10 nF (2 us at 200 ohm) | 125 ohm, so every point conducts 5 ns or more |
+| after the servo let go, VOUT moved 10 to 30 mV and took about 1 us to settle | the level that the fitted model expected was 10 to 30 mV from the balance | start each level at the balance of its own held pair |
 | ss_cold and ff_hot points still moving 6 to 13 mV a period | the trim started at 0.44 V, 100 mV from its settled value at ff_hot, and took 30 half-cycles | start vctl where the sawtooth's own bench settled it for the window |
 | points started 30 to 80 mV from their level | the guessed Rs (5 ohm) and no tail | fit Rs and the tail first to two held points, and hold vout at the expected level at the start of each |
 | the model's undershoot 24 % below the transistors' at tt | the model fired at vbase and started vea at its threshold, while the PWM comparator needs 12 mV (tt) to 23 mV (ff_hot) above vbase at the window start, and the bench starts vea 5.7 mV below the lifted vbase | skip_threshold measures the threshold, and the model starts vea where the bench does |
-| per-period means wandered by 2 mV at ss_cold | the trim's dither on 10 nF | judge a point by its straight-line trend over 0.4 us |
+| settled points failed a 2 mV straight-line drift test over 0.4 us | the trim's dither on 10 nF | compare the means of the last two blocks of four periods |
 
 ## Power stage
 
