@@ -27,7 +27,7 @@ SWEEP_HOLD = 0.1e-6
 HELD_DWELL = 0.3e-6
 SPREAD = 0.04
 LOOP_TARGETS = (2.5, 2.6, 2.7)
-STEP_TARGETS = (2.55,)
+STEP_LOADS = (208.0, 125.0)
 SETTLE_PERIODS = 4
 SETTLED = 0.002
 RS_GUESS = 5.0
@@ -180,11 +180,12 @@ def open_loop(folder, plant, levels, starts, vctl_start, rload=SWEEP_LOAD):
     return points, cpu
 
 
-def fitted_plant(folder, amp, targets, sweep):
-    """The plant at this corner, fitted to held points at each target, then to the settled sweep if asked.
+def fitted_plant(folder, amp, held_loads, sweep):
+    """The plant at this corner, fitted to points held at 2.5 V, then to the settled sweep if asked.
 
-    At each target a vea from the guessed plant is held with vout held SPREAD below and above the target. These
-    pairs give Rs and the conduction tail, and each pair's balance is where the sweep starts that level.
+    For each load in held_loads a vea from the guessed plant is held with vout held at 2.5 V. With sweep, each
+    level also gets a second point SPREAD higher, the pair's balance is where the sweep starts that level, and
+    the levels are those that the guessed plant puts at LOOP_TARGETS on SWEEP_LOAD.
     """
     window_s = model.Rectifier(amp=amp, carrier=CARRIER, rs=1, d_on=0, d_off=0, d_window=0, t_min=0,
                                vbase=0, vtop=1).window(2.5)
@@ -193,13 +194,18 @@ def fitted_plant(folder, amp, targets, sweep):
 
     # start the ramp trim where the sawtooth's own bench settled it for this window
     vctl = need(figures, "sawtooth_trim", "vctl_v")
-    levels = sweep_levels(plant, targets, SWEEP_LOAD)
     held, starts = [], []
-    for k, (vea, target) in enumerate(zip(levels, targets)):
-        pair = [held_point(Path(folder) / f"held_{k + 1}_{side}", plant, vea, target + shift, vctl)
-                for side, shift in (("low", -SPREAD), ("high", SPREAD))]
-        held += pair
-        starts.append(balance(*pair, SWEEP_LOAD))
+    if sweep:
+        levels = sweep_levels(plant, LOOP_TARGETS, SWEEP_LOAD)
+        for k, (vea, target) in enumerate(zip(levels, LOOP_TARGETS)):
+            pair = [held_point(Path(folder) / f"held_{k + 1}_{side}", plant, vea, target + shift, vctl)
+                    for side, shift in (("low", -SPREAD), ("high", SPREAD))]
+            held += pair
+            starts.append(balance(*pair, SWEEP_LOAD))
+    else:
+        for k, rload in enumerate(held_loads):
+            vea = sweep_levels(plant, [2.5], rload)[0]
+            held.append(held_point(Path(folder) / f"held_{k + 1}", plant, vea, 2.5, vctl, rload))
     plant, _ = model.fit(plant, [point[:3] for point in held], RS_GUESS)
     say(f"from the held points: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
     worst = None
@@ -213,7 +219,7 @@ def fitted_plant(folder, amp, targets, sweep):
 
 
 def loop(folder):
-    plant, amp_model, worst, _ = fitted_plant(folder, AMP, LOOP_TARGETS, sweep=True)
+    plant, amp_model, worst, _ = fitted_plant(folder, AMP, (), sweep=True)
     freq = np.logspace(2, 8, 1200)
     heavy, regime_10m = model.loop_gain(plant, amp_model, 2.5, 10e-3, COUT, freq)
     pm_10m, fc_10m = model.phase_margin(freq, heavy)
@@ -247,7 +253,7 @@ def model_step_run(folder, plant, amp_model, vea_start):
 
 
 def step(folder):
-    plant, amp_model, _, figures = fitted_plant(folder, AMP, STEP_TARGETS, sweep=False)
+    plant, amp_model, _, figures = fitted_plant(folder, AMP, STEP_LOADS, sweep=False)
     run_folder = spice.prepare("benches/step.sp", Path(folder) / "step", {"amp": AMP})
     _, cpu = spice.run(run_folder)
     say(f"transistor step: {cpu:.0f} s CPU")

@@ -222,8 +222,9 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
   before. The trim's dither moves 10 nF by about 2 mV from period to period, so a straight-line trend over a few
   periods cannot serve. The plant is fitted again to these settled points, and sweep_err_pct is the worst error of
   the model against them.
-- `model_step` fits Rs and the tail to one held pair around 2.55 V, and runs the transistor `step` bench at 3.3 V
-  and the model from the same start: VOUT at its level and
+- `model_step` fits Rs and the tail to two points held at 2.5 V, with the vea levels that the guessed model gives
+  for 12 and 20 mA, so that the fit reaches down to the short conduction of the step. It runs the transistor
+  `step` bench at 3.3 V and the model from the same start: VOUT at its level and
   vea at vbase as the bench's operating point finds it, 5 to 6 mV below vbase in operation, because each sawtooth
   reset lifts the passive tap.
 
@@ -235,6 +236,7 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
 | points started 30 to 80 mV from their level | the guessed Rs (5 ohm) and no tail | fit Rs and the tail first to two held points, and hold vout at the expected level at the start of each |
 | the model's undershoot 24 % below the transistors' at tt | the model fired at vbase and started vea at its threshold, while the PWM comparator needs 12 mV (tt) to 23 mV (ff_hot) above vbase at the window start, and the bench starts vea 5.7 mV below the lifted vbase | skip_threshold measures the threshold, and the model starts vea where the bench does |
 | settled points failed a 2 mV straight-line drift test over 0.4 us | the trim's dither on 10 nF | compare the means of the last two blocks of four periods |
+| `model_step` 21 % off at tt with a held pair at one vea (2.51 and 2.59 V, 24 mA) | two points at one vea fix the output conductance, not the tail, and the fit drifted to Rs 6.0 ohm and a 1.9 ns tail, so the smallest packet came out 20 % large | hold 2.5 V at two vea levels, for 12 and 20 mA |
 
 ## Power stage
 
