@@ -287,8 +287,10 @@ def main():
           f"{runs.caption(BUILD_MODEL / 'step', 'model_step')}")
     plot_step_overlay(transistors["time"], transistors["v(vout)"], transistors["i(vload)"], averaged["time"],
                       averaged["v(vout)"], DOC / "step_model.png")
-    plot_loop_gain({"10 mA": (gain[:, 0], 20 * np.log10(gain[:, 1]), gain[:, 2]),
-                    "40 uA": (gain[:, 0], 20 * np.log10(gain[:, 3]), gain[:, 4])}, DOC / "loop_gain.png")
+    def unwrapped(degrees):
+        return np.degrees(np.unwrap(np.radians(degrees)))
+    plot_loop_gain({"10 mA": (gain[:, 0], 20 * np.log10(gain[:, 1]), unwrapped(gain[:, 2])),
+                    "40 uA": (gain[:, 0], 20 * np.log10(gain[:, 3]), unwrapped(gain[:, 4]))}, DOC / "loop_gain.png")
     plant = model.Rectifier(**fitted["plant"])
     load = current
     widths = np.linspace(600, 7200, 45)

@@ -7,9 +7,9 @@ Run under signoff, which sets the corner's header and netlist. Every figure prin
 model, fitted to transistor runs made here at the same corner.
 """
 
+import json
 import sys
 import time
-import json
 from dataclasses import asdict
 from pathlib import Path
 
@@ -27,7 +27,7 @@ SWEEP_HOLD = 0.1e-6
 HELD_DWELL = 0.3e-6
 SPREAD = 0.04
 LOOP_TARGETS = (2.5, 2.6, 2.7)
-STEP_LOADS = (208.0, 125.0)
+SHORT_ABOVE = 0.02
 SETTLE_PERIODS = 4
 SETTLED = 0.002
 RS_GUESS = 5.0
@@ -180,12 +180,13 @@ def open_loop(folder, plant, levels, starts, vctl_start, rload=SWEEP_LOAD):
     return points, cpu
 
 
-def fitted_plant(folder, amp, held_loads, sweep):
+def fitted_plant(folder, amp, sweep):
     """The plant at this corner, fitted to points held at 2.5 V, then to the settled sweep if asked.
 
-    For each load in held_loads a vea from the guessed plant is held with vout held at 2.5 V. With sweep, each
-    level also gets a second point SPREAD higher, the pair's balance is where the sweep starts that level, and
-    the levels are those that the guessed plant puts at LOOP_TARGETS on SWEEP_LOAD.
+    Without sweep, vout is held at 2.5 V at two vea levels: just above the skip threshold, where every packet is
+    the shortest, and where the guessed plant carries SWEEP_LOAD. With sweep, the levels are those that the
+    guessed plant puts at LOOP_TARGETS on SWEEP_LOAD, each held SPREAD below and above its target; the pair's
+    balance is where the sweep starts that level.
     """
     window_s = model.Rectifier(amp=amp, carrier=CARRIER, rs=1, d_on=0, d_off=0, d_window=0, t_min=0,
                                vbase=0, vtop=1).window(2.5)
@@ -203,9 +204,10 @@ def fitted_plant(folder, amp, held_loads, sweep):
             held += pair
             starts.append(balance(*pair, SWEEP_LOAD))
     else:
-        for k, rload in enumerate(held_loads):
-            vea = sweep_levels(plant, [2.5], rload)[0]
-            held.append(held_point(Path(folder) / f"held_{k + 1}", plant, vea, 2.5, vctl, rload))
+        # one vea just above the skip threshold, where every packet is the shortest, and one for SWEEP_LOAD
+        levels = [plant.vbase + SHORT_ABOVE, sweep_levels(plant, [2.5], SWEEP_LOAD)[0]]
+        for k, vea in enumerate(levels):
+            held.append(held_point(Path(folder) / f"held_{k + 1}", plant, vea, 2.5, vctl))
     plant, _ = model.fit(plant, [point[:3] for point in held], RS_GUESS)
     say(f"from the held points: Rs {plant.rs:.2f} ohm, turn-off {plant.d_off * 1e9:.2f} ns")
     worst = None
@@ -219,7 +221,7 @@ def fitted_plant(folder, amp, held_loads, sweep):
 
 
 def loop(folder):
-    plant, amp_model, worst, _ = fitted_plant(folder, AMP, (), sweep=True)
+    plant, amp_model, worst, _ = fitted_plant(folder, AMP, sweep=True)
     freq = np.logspace(2, 8, 1200)
     heavy, regime_10m = model.loop_gain(plant, amp_model, 2.5, 10e-3, COUT, freq)
     pm_10m, fc_10m = model.phase_margin(freq, heavy)
@@ -253,7 +255,7 @@ def model_step_run(folder, plant, amp_model, vea_start):
 
 
 def step(folder):
-    plant, amp_model, _, figures = fitted_plant(folder, AMP, STEP_LOADS, sweep=False)
+    plant, amp_model, _, figures = fitted_plant(folder, AMP, sweep=False)
     run_folder = spice.prepare("benches/step.sp", Path(folder) / "step", {"amp": AMP})
     _, cpu = spice.run(run_folder)
     say(f"transistor step: {cpu:.0f} s CPU")

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -129,7 +128,6 @@ def prepare(deck, folder, params=None):
 def run(folder, timeout=3600):
     """Run ngspice in the folder, and return the figures that it printed and its CPU seconds."""
     folder = Path(folder)
-    start = time.process_time()
     begin = os.times()
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -138,7 +136,6 @@ def run(folder, timeout=3600):
         raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from None
     end = os.times()
     cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
-    del start
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
