@@ -39,9 +39,10 @@ the loop skips half-cycles.
 
 ## Results
 
-The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit d8105fd in a
-clean clone on 2026-12-21 (1421 s on 8 cores). The run of commit a3c0fea, with the same circuits, gave the same
-figures in 1147 s. Every whole-circuit figure simulates the drawn power stage, extracted
+The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit 2c1ed31 in
+a clean clone on 2026-12-21 (its spec check took 2026 s on 8 cores). The whole-circuit and block figures equal those of the earlier
+run of commit d8105fd, which had the same circuits. The model rows come from the averaged model, fitted at each
+corner to its own transistor runs, and the logic rows from Icarus and the stock flow. Every whole-circuit figure simulates the drawn power stage, extracted
 with its wiring capacitance (`make layout pex`), and the other blocks as schematic netlists; signoff's own table
 calls such mixed runs "schematic". The block figures are from the schematics, except `stage_off`, which the
 power stage's own configuration runs on the extracted layout. Every whole-circuit figure is from a run that started
@@ -63,8 +64,13 @@ at its own level and passed the settling test, and no run stopped.
 | Error amplifier phase margin | at least 45 deg | 63.9 to 78.8 deg | all | met |
 | Bias phase margin | at least 45 deg | 79.7 to 80.2 deg | all | met |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 to 2.37 us | all | met |
-| Loop phase margin, model; model against transistors | | | | not built yet |
-| Logic bench, reset, route and slack | | | | not built yet |
+| Loop phase margin at 40 uA, model | at least 45 deg | 63.3 (ss_cold) and 67.6 (tt) deg; ff_hot has no figure | all | open at ff_hot |
+| Loop phase margin at 10 mA, model | at least 45 deg | 78.2 (tt) and 89.7 (ss_cold) deg; ff_hot has no figure | all | open at ff_hot |
+| Model against the open-loop sweep | at most 5 % | 0.16 (tt) and 0.013 (ss_cold) %; ff_hot has no figure | all | open at ff_hot |
+| Model against transistors, step undershoot | at most 20 % | 0.4 to 17.7 % | all | met |
+| Logic testbench failures and unknown bits after reset | 0 | 0 and 0 | RTL and routed gating | met |
+| Logic route violations | 0 | 0 | stock flow | met |
+| Logic slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.309 and 0.129 ns | stock flow | met |
 
 The project's own rows on the blocks hold as well, except the sawtooth's trim settling (32 half-cycles at ff_hot
 with the 17.4 ns window, against 30). The rectifier's own loss at 40 uA is 0.74 to 1.15 mW (limit 1.5 mW). With both

@@ -222,9 +222,10 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
   before. The trim's dither moves 10 nF by about 2 mV from period to period, so a straight-line trend over a few
   periods cannot serve. The plant is fitted again to these settled points, and sweep_err_pct is the worst error of
   the model against them.
-- `model_step` fits Rs and the tail to two points held at 2.5 V, with the vea levels that the guessed model gives
-  for 12 and 20 mA, so that the fit reaches down to the short conduction of the step. It runs the transistor
-  `step` bench at 3.3 V and the model from the same start: VOUT at its level and
+- `model_step` fits Rs and the tail to two points held at 2.5 V, one with vea 20 mV above the skip threshold,
+  where every packet is the shortest, and one with the vea that the guessed model gives for 20 mA, so that the
+  fit reaches down to the short conduction of the step. It runs the transistor `step` bench at 3.3 V and the
+  model from the same start: VOUT at its level and
   vea at vbase as the bench's operating point finds it, 5 to 6 mV below vbase in operation, because each sawtooth
   reset lifts the passive tap.
 
@@ -236,7 +237,18 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
 | points started 30 to 80 mV from their level | the guessed Rs (5 ohm) and no tail | fit Rs and the tail first to two held points, and hold vout at the expected level at the start of each |
 | the model's undershoot 24 % below the transistors' at tt | the model fired at vbase and started vea at its threshold, while the PWM comparator needs 12 mV (tt) to 23 mV (ff_hot) above vbase at the window start, and the bench starts vea 5.7 mV below the lifted vbase | skip_threshold measures the threshold, and the model starts vea where the bench does |
 | settled points failed a 2 mV straight-line drift test over 0.4 us | the trim's dither on 10 nF | compare the means of the last two blocks of four periods |
-| `model_step` 21 % off at tt with a held pair at one vea (2.51 and 2.59 V, 24 mA) | two points at one vea fix the output conductance, not the tail, and the fit drifted to Rs 6.0 ohm and a 1.9 ns tail, so the smallest packet came out 20 % large | hold 2.5 V at two vea levels, for 12 and 20 mA |
+| `model_step` 21 % off at tt with a held pair at one vea (2.51 and 2.59 V, 24 mA) | two points at one vea fix the output conductance, not the tail, and the fit drifted to Rs 6.0 ohm and a 1.9 ns tail, so the smallest packet came out 20 % large | hold 2.5 V at two vea levels |
+| `model_loop` stopped at ff_hot in the CI run of commit 2c1ed31: point 2 moved -7.6 mV between its last two four-period means, against 5.3 mV | at ff_hot the level still approaches after 0.8 us free | open (signoff/pending); tt and ss_cold met |
+| `model_step` stopped at ss_cold in the CI run of commit b6c3296 | its low point asked for the vea of 12 mA, and at ss_cold the smallest packet already carries about 13 mA | take the low point 20 mV above the skip threshold |
+
+The model figures of the CI run of commit 2c1ed31, each from the model fitted at its own corner:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sweep_err_pct (%) | 0.159 | 0.013 | stopped, point 2 unsettled |
+| pm_40u_deg | 67.6 | 63.3 | stopped |
+| pm_10m_deg | 78.2 | 89.7 (10 mA skips) | stopped |
+| undershoot_err_pct (%) | 17.7 | 0.44 | 3.6 |
 
 ## Power stage
 
@@ -709,9 +721,9 @@ which builds the extraction first if it is missing:
 
 Every run folder holds run.json, with the commit it was run from, whether the work tree differed from it, and the
 CPU time of the whole `signoff sim` process. `make plots` prints the runs behind each figure and stops when one is
-missing. It also holds two functions for the averaged model, which no target calls yet: `plot_step_overlay`
-draws a model's step response over the transistor one, and `plot_loop_gain` draws loop gain magnitude and phase
-for any set of loads. Both take numpy arrays.
+missing. It also draws the averaged model's step over the transistor one, its loop gain at 40 uA and 10 mA, and its
+efficiency over PFET width, from the runs of `make model-runs` (model_loop and model_step at tt, under build/model)
+and the loss split.
 
 ### Curves over load and amplitude
 
