@@ -13,7 +13,7 @@ vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 {iload}
 
 .save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
-+ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase) v(xdut.xsaw.vctl) v(xdut.xea.ncl)
 .control
 .include level.inc
 
@@ -31,12 +31,21 @@ if iload_now > 50e-6 and iload_now < 9e-3
   reset
 end
 
-tran 1n 0.65u 0.2u 0.1n
+* Take the window as reg does: at 40 uA from the end of the hold-off, at 10 mA after the first run's correction
+if iload_now < 50e-6
+  tran 1n 0.5u 30n 0.1n
+else
+  if iload_now > 9e-3
+    tran 1n 0.55u 0.1u 0.1n
+  else
+    tran 1n 0.65u 0.2u 0.1n
+  end
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata curve.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
-+ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
++ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase) v(xdut.xsaw.vctl) v(xdut.xea.ncl)
 rusage totiter traniter trantime
 .endc
 .end

@@ -10,19 +10,49 @@ let vbase_v = v(xdut.vbase)
 print level_v vbase_v
 set level = $&level_v
 
-* At 40 uA vea starts at the ramp base, which lies within the PWM comparator's offset of the skip threshold, and
-* at 10 mA at a value fitted to the runs at each corner.
-if iload_now < 1m
-  let vea_start = vbase_v
+* At 40 uA start vea a little above the skip threshold, so that the run opens on a burst of packets that the loop
+* must end. At 10 mA start it at a value fitted to the runs at each corner.
+if iload_now < 5m
+  let vea_start = vbase_v + skip_offset + burst_margin
 else
   let vea_start = vea_heavy
 end
-let vea_start_v = vea_start
-let voff_start = $level - vea_start
-set voff_start = $&voff_start
+set vea_start = $&vea_start
+let vea_floor = vbase_v + skip_offset
+set vea_floor = $&vea_floor
+option klu
+
+* At 10 mA, correct vea from a short first run, so that the rectifier delivers the load from the start. This is one
+* Newton step on the mean current of the run's last two carrier periods, with the slope of tt at 3.3 V, never below
+* the skip threshold, where a skip-served load is carried by the smallest packets.
+if iload_now >= 5m
+  let vea_fit_v = $vea_start
+  print vea_fit_v
+  let voff_start = $level - $vea_start
+  set voff_start = $&voff_start
+  alterparam voff = $voff_start
+  reset
+  tran 1n 0.2u 0 0.1n
+  meas tran iout_first avg i(vpout) from=52.5n to=200n
+  meas tran vea_first avg v(xdut.vea) from=52.5n to=200n
+  let vea_move = (iload_now - iout_first)/vea_slope
+  if vea_move > 0.04
+    let vea_move = 0.04
+  end
+  if vea_move < -0.04
+    let vea_move = -0.04
+  end
+  let vea_next = vea_first + vea_move
+  if vea_next < $vea_floor
+    let vea_next = $vea_floor
+  end
+  set vea_start = $&vea_next
+end
+let vea_start_v = $vea_start
 print vea_start_v
+let voff_start = $level - $vea_start
+set voff_start = $&voff_start
 
 * Start the transient there, the servo cut after its operating point
 alterparam voff = $voff_start
-option klu
 reset

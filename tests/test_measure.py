@@ -48,7 +48,7 @@ def run_table(tmp_path, bench, table, monkeypatch, capsys):
 
 def test_efficiency_counts_output_capacitor(tmp_path, monkeypatch, capsys):
     code, values, _ = run_post(tmp_path, "reg", "reg_known.dat", monkeypatch, capsys)
-    power_out = 2.501 * (10e-3 + C_OUT * 1.5e-3 / WINDOW)  # the load and the capacitor rising 1.5 mV in the window
+    power_out = 2.501 * (10e-3 + C_OUT * 0.3e-3 / WINDOW)  # the load and the capacitor rising 0.3 mV in the window
     power_in = 40e-3 + 1.2 * 0.3e-3  # the pins, not the tank behind them, and the control supply
     assert code == 0
     assert values["eff_pct"] == pytest.approx(100 * power_out / power_in, abs=0.1)
@@ -62,7 +62,7 @@ def test_load_current_alone_misreads_the_case(tmp_path, monkeypatch, capsys):
     table = read_table(CASES / "reg_known.dat")
     table["i(vpout)"] = table["i(vload)"]
     code, values, _ = run_table(tmp_path, "reg", table, monkeypatch, capsys)
-    true = 100 * 2.501 * (10e-3 + C_OUT * 1.5e-3 / WINDOW) / 40.36e-3
+    true = 100 * 2.501 * (10e-3 + C_OUT * 0.3e-3 / WINDOW) / 40.36e-3
     assert code == 0
     assert true - values["eff_pct"] > 2
 
@@ -82,7 +82,7 @@ def test_power_balance_counts_capacitor_ramp():
 def test_regulation_level_ripple_drift(tmp_path, monkeypatch, capsys):
     _, values, _ = run_post(tmp_path, "reg", "reg_known.dat", monkeypatch, capsys)
     assert values["vout_v"] == pytest.approx(2.501, abs=2e-5)
-    assert values["drift_mv"] == pytest.approx(1.5, abs=0.05)
+    assert values["drift_mv"] == pytest.approx(0.3, abs=0.05)
     assert values["ripple_mv"] == pytest.approx(2.0, abs=0.1)
     assert values["vout_settle_v"] == pytest.approx(2.499, abs=2e-4)
 
@@ -106,15 +106,124 @@ def test_unsettled_integrator_fails(case, says, tmp_path, monkeypatch, capsys):
     assert not values
 
 
-def test_low_settled_sample_passes(tmp_path, monkeypatch, capsys):
-    """40 uA, settled 15 mV low with no packet in the window and vea dithering at vbase."""
-    code, values, _ = run_post(tmp_path, "reg", "reg_low_settled.dat", monkeypatch, capsys)
+def test_light_window_without_packet_fails(tmp_path, monkeypatch, capsys):
+    """40 uA, settled, with vea dithering at vbase but no packet: the skip regime never ran."""
+    code, values, printed = run_post(tmp_path, "reg", "reg_low_settled.dat", monkeypatch, capsys)
+    assert code == 1
+    assert "holds no packet" in printed
+    assert not values
+
+
+def test_light_burst_passes(tmp_path, monkeypatch, capsys):
+    """40 uA with one packet on each side in the first period and every later half-cycle skipped."""
+    code, values, _ = run_post(tmp_path, "reg", "reg_light_burst.dat", monkeypatch, capsys)
     assert code == 0
     assert values["vout_v"] == pytest.approx(2.485, abs=2e-5)
     assert values["vout_settle_v"] == pytest.approx(2.487, abs=2e-4)
-    assert abs(values["drift_mv"]) < 0.05
-    assert values["packets"] == 0
-    assert values["eff_pct"] == pytest.approx(100 * 2.485 * 10e-6 / 0.41e-3, rel=0.01)
+    assert values["packets"] == 2
+    assert values["skipped"] == 10
+    assert values["skipped_after_burst"] == 10
+
+
+def test_light_load_loss_scales_the_burst(tmp_path, monkeypatch, capsys):
+    """2 mW at the pins, doubled in the burst's period, 0.36 mW of control, 0.4 mA out of the vout pin at 2.485 V.
+
+    The four periods without a packet lose 2 + 0.36 - 0.994 = 1.366 mW, the window 2 / 5 mW more, and the 40 uA
+    load takes a tenth of the burst's share: 1.406 mW.
+    """
+    table = read_table(CASES / "reg_light_burst.dat")
+    burst = np.where(table["time"] < 1 / CARRIER, 2.0, 1.0)
+    for pin in ("i(vpina)", "i(vpinb)"):
+        table[pin] = table[pin] * 40 * burst
+    table["i(vpout)"] = np.full_like(table["time"], 0.4e-3)
+    code, values, printed = run_table(tmp_path, "reg", table, monkeypatch, capsys)
+    vout = values["vout_v"]
+    assert code == 0, printed
+    assert values["loss_static_mw"] == pytest.approx(2.36 - vout * 0.4, rel=2e-3)
+    assert values["loss_window_mw"] == pytest.approx(2.36 - vout * 0.4 + 0.4, rel=2e-3)
+    assert values["loss_mw"] == pytest.approx(2.36 - vout * 0.4 + 0.04, rel=2e-3)
+
+
+def test_light_load_loss_needs_a_quiet_period(tmp_path, monkeypatch, capsys):
+    """A packet in one half-cycle of every period leaves no static period to measure."""
+    table = read_table(CASES / "reg_light_burst.dat")
+    known = read_table(CASES / "reg_known.dat")
+    table["v(xdut.gb)"] = np.interp(table["time"] - 0.5 / CARRIER, table["time"], known["v(xdut.ga)"], period=1 / CARRIER)
+    code, values, printed = run_table(tmp_path, "reg", table, monkeypatch, capsys)
+    assert code == 1
+    assert "no whole carrier period without a packet" in printed
+
+
+def test_light_burst_without_skip_fails(tmp_path, monkeypatch, capsys):
+    """The light-load record with a packet in every half-cycle: the loop never ended the burst."""
+    table = read_table(CASES / "reg_known.dat")
+    light = read_table(CASES / "reg_light_burst.dat")
+    light["v(xdut.ga)"] = table["v(xdut.ga)"]
+    light["v(xdut.gb)"] = np.interp(light["time"] - 0.5 / CARRIER, light["time"], table["v(xdut.ga)"], period=1 / CARRIER)
+    code, values, printed = run_table(tmp_path, "reg", light, monkeypatch, capsys)
+    assert code == 1
+    assert "no half-cycle was skipped after the first packet" in printed
+
+
+def test_deficit_fails(tmp_path, monkeypatch, capsys):
+    """10 mA load, 7 mA delivered while vea sits on its clamp: a 1.1 mV drift alone would pass."""
+    code, values, printed = run_post(tmp_path, "reg", "reg_deficit.dat", monkeypatch, capsys)
+    assert code == 1
+    assert "excess_ma = -2.98" in printed and "less than the load" in printed
+    assert "of its clamp" in printed
+    assert not values
+
+
+@pytest.mark.parametrize("excess, passes", [(0.9e-3, True), (-0.9e-3, True), (1.2e-3, False), (-1.2e-3, False)])
+def test_current_band(excess, passes, tmp_path, monkeypatch, capsys):
+    """The known case with every half-cycle conducting and the load moved so that the pin delivers excess more."""
+    table = read_table(CASES / "reg_known.dat")
+    table["v(xdut.gb)"] = np.interp(table["time"] - 0.5 / CARRIER, table["time"], table["v(xdut.ga)"], period=1 / CARRIER)
+    table["i(vload)"] = table["i(vload)"] + C_OUT * 0.3e-3 / WINDOW - excess
+    code, values, printed = run_table(tmp_path, "reg", table, monkeypatch, capsys)
+    assert code == (0 if passes else 1), printed
+    assert passes or "excess_ma" in printed
+
+
+@pytest.mark.parametrize("excess, passes", [(1.3e-3, True), (1.4e-3, False)])
+def test_skip_served_band_is_one_packet(excess, passes, tmp_path, monkeypatch, capsys):
+    """With skipped half-cycles at 10 mA the band widens to one packet over the window: 8 packets carry 10.81 mA."""
+    table = read_table(CASES / "reg_known.dat")
+    table["i(vload)"] = table["i(vload)"] + C_OUT * 0.3e-3 / WINDOW - excess
+    code, values, printed = run_table(tmp_path, "reg", table, monkeypatch, capsys)
+    assert code == (0 if passes else 1), printed
+    if passes:
+        assert values["excess_ma"] == pytest.approx(1e3 * excess, abs=0.02)
+        assert values["packet_ma"] == pytest.approx((10 + 1e3 * C_OUT * 0.3e-3 / WINDOW) / 8, rel=0.01)
+    else:
+        assert "more than 1.35 mA" in printed
+
+
+def test_trim_dither_passes_and_walk_fails(tmp_path, monkeypatch, capsys):
+    code, values, _ = run_post(tmp_path, "reg", "reg_known.dat", monkeypatch, capsys)
+    assert code == 0
+    assert values["vctl_move_mv"] == pytest.approx(6.0, abs=0.1)
+    assert values["vctl_steps"] == pytest.approx(1.0, abs=0.05)
+    code, values, printed = run_post(tmp_path, "reg", "reg_trim_walk.dat", monkeypatch, capsys)
+    assert code == 1
+    assert "vctl_steps = 3." in printed and "more than two of its steps" in printed
+
+
+def test_trim_movement():
+    time = np.linspace(0, 1e-6, 1001)
+    instants = np.arange(0, 10) * 0.1e-6 + 0.05e-6
+    staircase = 0.45 - 4e-3 * np.floor(time / 0.1e-6).clip(0, 3)
+    assert measure.trim_movement(time, staircase, instants) == pytest.approx((12e-3, 3.0), abs=1e-6)
+    assert measure.trim_movement(time, np.full_like(time, 0.45), instants) == (0.0, 0.0)
+    with pytest.raises(WaveformError):
+        measure.trim_movement(time, staircase, instants[:2])
+
+
+def test_skipped_after_first_packet():
+    assert measure.skipped_after_first_packet([(0, False, False), (1, True, False), (2, False, False),
+                                               (3, True, False), (4, False, False)]) == 2
+    assert measure.skipped_after_first_packet([(0, False, False), (1, False, False)]) == 0
+    assert measure.skipped_after_first_packet([(0, True, False), (1, True, False)]) == 0
 
 
 def test_vea_on_rail_fails(tmp_path, monkeypatch, capsys):
@@ -132,7 +241,7 @@ def test_vea_must_reach_vbase(offset, rise, passes, tmp_path, monkeypatch, capsy
 
     vea must come within 20 mV of vbase from below at least once, early or late in the window.
     """
-    table = read_table(CASES / "reg_low_settled.dat")
+    table = read_table(CASES / "reg_light_burst.dat")
     time = table["time"]
     table["v(xdut.vea)"] = table["v(xdut.vbase)"] + offset
     if rise is not None:
@@ -165,10 +274,10 @@ def test_reg_without_output_ammeter_fails(tmp_path, monkeypatch, capsys):
 # curve
 
 def test_curve_adds_output_current_and_vea(tmp_path, monkeypatch, capsys):
-    """reg_known: 10 mA and the capacitor's 4.068 mA leave the vout pin, vea stands 0.15 V above vbase at 0.1 V."""
+    """reg_known: 10 mA and the capacitor's 0.814 mA leave the vout pin, vea stands 0.15 V above vbase at 0.1 V."""
     code, values, _ = run_post(tmp_path, "curve", "reg_known.dat", monkeypatch, capsys)
     assert code == 0
-    assert values["iout_ma"] == pytest.approx(10 + 1e3 * C_OUT * 1.5e-3 / WINDOW, abs=0.02)
+    assert values["iout_ma"] == pytest.approx(10 + 1e3 * C_OUT * 0.3e-3 / WINDOW, abs=0.02)
     assert values["vea_v"] == pytest.approx(0.25, abs=1e-4)
     assert values["vout_v"] == pytest.approx(2.501, abs=2e-5)
     assert values["settled"] == 1

@@ -81,14 +81,14 @@ def edges(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def gating(time, windows, gates, level):
-    """Count the half-cycles: (windows, conducting, ended by the window's own end).
+def half_cycles(time, windows, gates, level):
+    """Every whole window of the recovered clocks in time order, as (start, conducted, ended by the window).
 
     windows and gates are the recovered clocks (ca, cb) and the gate commands (ga, gb), side by side.
     A half-cycle conducts when its gate rises inside the window, and is ended by the window when the
     gate is still high as the window closes.
     """
-    total = conducting = by_window = 0
+    found = []
     for clock, gate in zip(windows, gates):
         starts, stops = edges(time, clock, level), edges(time, clock, level, rising=False)
         gate_on, gate_off = edges(time, gate, level), edges(time, gate, level, rising=False)
@@ -97,12 +97,40 @@ def gating(time, windows, gates, level):
             if not len(later):
                 continue
             stop = later[0]
-            total += 1
-            if np.any((gate_on >= start) & (gate_on < stop)):
-                conducting += 1
-                ends = gate_off[gate_off > start]
-                if not len(ends) or ends[0] >= stop:
-                    by_window += 1
-    if total == 0:
+            conducted = bool(np.any((gate_on >= start) & (gate_on < stop)))
+            ends = gate_off[gate_off > start]
+            found.append((float(start), conducted, conducted and (not len(ends) or ends[0] >= stop)))
+    if not found:
         raise WaveformError("no whole window of the recovered clock in the measured span")
-    return total, conducting, by_window
+    return sorted(found)
+
+
+def gating(time, windows, gates, level):
+    """Count the half-cycles: (windows, conducting, ended by the window's own end)."""
+    found = half_cycles(time, windows, gates, level)
+    return len(found), sum(conducted for _, conducted, _ in found), sum(ended for _, _, ended in found)
+
+
+def skipped_after_first_packet(found):
+    """Half-cycles skipped after the first one that conducted; zero when none conducted."""
+    conducted = [flag for _, flag, _ in found]
+    if True not in conducted:
+        return 0
+    return conducted[conducted.index(True):].count(False)
+
+
+def trim_movement(time, vctl, instants, least=1e-3):
+    """(range, steps) of the ramp trim sampled at the given instants.
+
+    range is the largest less the smallest sample. A step is the median jump between neighbouring samples of
+    least or more, so steps is the range in those; a trim that never jumps moves by no step.
+    """
+    if len(instants) < 3:
+        raise WaveformError(f"{len(instants)} window starts, too few to follow the ramp trim")
+    values = np.interp(instants, time, vctl)
+    spread = float(values.max() - values.min())
+    jumps = np.abs(np.diff(values))
+    jumps = jumps[jumps >= least]
+    if not len(jumps):
+        return spread, 0.0
+    return spread, spread / float(np.median(jumps))

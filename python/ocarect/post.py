@@ -23,6 +23,15 @@ LOGIC = 0.5  # share of VDD at which logic edges are taken
 DRIFT_LIMIT = 2e-3
 SETTLE_BAND = 3e-3
 VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least once in the window
+
+# A load of HEAVY or more must be delivered: the mean current out of the vout pin within CURRENT_BAND of the load,
+# or within one packet over the window where the load is served by skipping. A lighter window must hold packets and
+# skipped half-cycles after them. vea must stay HEADROOM below its clamp, and the ramp trim, sampled at the start of
+# every window, must span no more than two of its own steps; the limit lies halfway to the third.
+HEAVY = 1e-3
+CURRENT_BAND = 1e-3
+HEADROOM = 20e-3
+TRIM_STEPS = 2.5
 STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
 STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
 STEP_BAND = 25e-3
@@ -35,22 +44,27 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
-REGULATION_COLUMNS = ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)", "i(vpout)",
+REGULATION_COLUMNS = ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)", "i(vload)", "i(vpout)",
                       "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)", "v(xdut.xea.vfb)", "v(xdut.xea.nint)",
-                      "v(xdut.vea)", "v(xdut.vbase)"]
+                      "v(xdut.vea)", "v(xdut.vbase)", "v(xdut.xsaw.vctl)", "v(xdut.xea.ncl)"]
 
 
 def regulation(folder, name="reg.dat"):
     figures, table = regulation_figures(read_table(folder / name, REGULATION_COLUMNS))
     check_regulating(table["v(xdut.vea)"] - table["v(xdut.vbase)"], figures)
+    if figures["iload_ma"] < 1e3 * HEAVY:
+        light_load_loss(figures, table)
     return figures
 
 
 def regulation_figures(table):
     """(figures, the table cut to whole carrier periods) of a closed-loop run, before the settling checks."""
     level = LOGIC * float(np.median(table["v(vdd)"]))
-    windows, conducting, by_window = measure.gating(table["time"], [table["v(xdut.ca)"], table["v(xdut.cb)"]],
-                                                    [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
+    found = measure.half_cycles(table["time"], [table["v(xdut.ca)"], table["v(xdut.cb)"]],
+                                [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
+    windows = len(found)
+    conducting = sum(conducted for _, conducted, _ in found)
+    by_window = sum(ended for _, _, ended in found)
 
     # Average over whole carrier periods, from the first to the last rise of ca, so that reactive pin power cancels.
     starts = measure.edges(table["time"], table["v(xdut.ca)"], level)
@@ -62,19 +76,68 @@ def regulation_figures(table):
     control = -table["i(vdd)"]
     power_in, power_out = measure.power_balance(time, pins, table["v(vdd)"], control, vout, table["i(vpout)"])
     ripple, drift = measure.ripple_and_drift(time, vout)
+    iout = average(time, table["i(vpout)"])
+    inside = [start for start, _, _ in found if starts[0] <= start <= starts[-1]]
+    packets_inside = sum(conducted for start, conducted, _ in found if starts[0] <= start < starts[-1])
     figures = {
         "vout_v": average(time, vout),
         "eff_pct": measure.efficiency(power_in, power_out),
         "loss_mw": 1e3 * (power_in - power_out),
+        "loss_window_mw": 1e3 * (power_in - power_out),
         "pctrl_uw": 1e6 * measure.supply_power(time, table["v(vdd)"], control),
         "ripple_mv": 1e3 * ripple,
         "drift_mv": 1e3 * drift,
         "conducting_pct": 100.0 * conducting / windows,
         "ended_by_window": by_window,
         "packets": conducting,
+        "skipped": windows - conducting,
+        "skipped_after_burst": measure.skipped_after_first_packet(found),
         "vout_settle_v": measure.equilibrium(time, vout, table["v(xdut.xea.vfb)"] - table["v(xdut.xea.nint)"], INTEGRATOR_GAIN),
+        "iload_ma": 1e3 * average(time, table["i(vload)"]),
+        "excess_ma": 1e3 * (iout - average(time, table["i(vload)"])),
+        "packet_ma": 1e3 * iout / packets_inside if packets_inside else 0.0,
+        "vea_headroom_mv": 1e3 * float(np.min(table["v(xdut.xea.ncl)"] - table["v(xdut.vea)"])),
     }
+    spread, steps = measure.trim_movement(time, table["v(xdut.xsaw.vctl)"], inside)
+    figures["vctl_move_mv"] = 1e3 * spread
+    figures["vctl_steps"] = steps
     return figures, table
+
+
+def light_load_loss(figures, table):
+    """Scale a light-load window's loss to the packet rate of its load.
+
+    The window opens on a burst that delivers many times the load, so its own loss (loss_window_mw) overstates the
+    loss at that load. The loss of the whole carrier periods in which no half-cycle conducts is the static part; the
+    rest is carried by the packets and scales with the charge that they deliver, so at the load it is that rest
+    times iload / iout.
+    """
+    time = table["time"]
+    level = LOGIC * float(np.median(table["v(vdd)"]))
+    found = measure.half_cycles(time, [table["v(xdut.ca)"], table["v(xdut.cb)"]],
+                                [table["v(xdut.ga)"], table["v(xdut.gb)"]], level)
+    conducted = [start for start, flag, _ in found if flag]
+    starts = measure.edges(time, table["v(xdut.ca)"], level)
+    iout = average(time, table["i(vpout)"])
+    loss = 1e-3 * figures["loss_window_mw"]
+    lost = table["v(rfa)"] * table["i(vpina)"] + table["v(rfb)"] * table["i(vpinb)"] - table["v(vdd)"] * table["i(vdd)"]
+    lost = lost - table["v(vout)"] * table["i(vpout)"]
+    energy = span = 0.0
+    for first, last in zip(starts[:-1], starts[1:]):
+        if any(first <= start < last for start in conducted):
+            continue
+        keep = (time >= first) & (time <= last)
+        if keep.sum() < 3:
+            continue
+        energy += np.trapezoid(lost[keep], time[keep])
+        span += time[keep][-1] - time[keep][0]
+    if span <= 0:
+        raise WaveformError("no whole carrier period without a packet, so the static loss of the light load is unknown")
+    static = energy / span
+    load = 1e-3 * figures["iload_ma"]
+    share = min(1.0, load / iout) if iout > 0 else 1.0
+    figures["loss_static_mw"] = 1e3 * static
+    figures["loss_mw"] = 1e3 * (static + (loss - static) * share)
 
 
 def curve(folder):
@@ -123,7 +186,29 @@ def settling_problems(figures):
                         f"{figures['vout_settle_v']:.4f} V, more than {1e3 * SETTLE_BAND:g} mV")
     if abs(figures["drift_mv"]) >= 1e3 * DRIFT_LIMIT:
         problems.append(f"drift_mv = {figures['drift_mv']:+.2f}, not under {1e3 * DRIFT_LIMIT:g} mV")
+    if figures["iload_ma"] >= 1e3 * HEAVY:
+        band = 1e3 * CURRENT_BAND
+        if figures["skipped"] and figures["packets"]:
+            band = max(band, figures["packet_ma"])
+        if abs(figures["excess_ma"]) > band:
+            problems.append(f"excess_ma = {figures['excess_ma']:+.2f}: the vout pin delivers {apart_ma(figures)} "
+                            f"the load, more than {band:.2f} mA")
+    elif not figures["packets"]:
+        problems.append("the window holds no packet, so the skip regime never ran")
+    elif not figures["skipped_after_burst"]:
+        problems.append("no half-cycle was skipped after the first packet, so the loop never ended the burst")
+    if figures["vea_headroom_mv"] < 1e3 * HEADROOM:
+        problems.append(f"vea_headroom_mv = {figures['vea_headroom_mv']:.1f}: vea comes within "
+                        f"{1e3 * HEADROOM:g} mV of its clamp")
+    if figures["vctl_steps"] > TRIM_STEPS:
+        problems.append(f"vctl_steps = {figures['vctl_steps']:.1f}: the ramp trim spans "
+                        f"{figures['vctl_move_mv']:.1f} mV, more than two of its steps")
     return problems
+
+
+def apart_ma(figures):
+    """'1.23 mA more than' or '1.23 mA less than', from the excess current."""
+    return f"{abs(figures['excess_ma']):.2f} mA {'more than' if figures['excess_ma'] > 0 else 'less than'}"
 
 
 def apart(offset):

@@ -45,14 +45,16 @@ def gate(time, start, width, period=1 / CARRIER, vdd=1.2, every=1):
 
 
 def regulation_case(name, vout, drift, settle, iload=10e-3, pin_power=40e-3, ripple=1e-3, vea=0.15, dither=0.0,
-                    packets=True, tank=0.0):
+                    packets=True, tank=0.0, trim=0.0, clamp=0.29):
     """A reg.dat over six carrier periods; post measures the five whole periods from the first to the last rise of ca.
 
     vout is the mean over those five periods, drift the change of its trend over them, settle the level at which the
     integrator stops drifting less vout, and vea the offset of vea from vbase (0.1 V), with dither at a third of
     the carrier on top. The pins take pin_power; the tank behind them takes tank more, which the pins never see.
     The control supply gives 0.3 mA at 1.2 V, and i(vpout) = iload + C_OUT dv(vout)/dt.
-    With packets, A conducts in all 6 of its windows and B in 3 of its 6, each time past the end of its window.
+    With packets, A conducts in all 6 of its windows and B in 3 of its 6, each time past the end of its window; with
+    packets="burst", A and B conduct in their first window only. The ramp trim dithers 6 mV, one step, between the
+    windows of A and B, and walks by trim over the record. vea's clamp stands at clamp.
     """
     time = np.linspace(0, 6 / CARRIER, 1801)
     # 45 degrees ahead: the pin power is at its mean, and the ripple at its crest, where the window starts and stops,
@@ -64,17 +66,21 @@ def regulation_case(name, vout, drift, settle, iload=10e-3, pin_power=40e-3, rip
     current = pin_power / 1.65
     ca, cb = clocks(time)
     off = np.zeros_like(time)
+    first = time < 1 / CARRIER if packets == "burst" else np.ones_like(time, dtype=bool)
+    side_a = np.mod(time * CARRIER, 1.0) < 0.5
     columns = {
         "time": time, "v(vout)": level, "v(rfa)": 1.65 + 1.65 * wave, "v(rfb)": 1.65 - 1.65 * wave,
         "i(vpina)": current * wave, "i(vpinb)": -current * wave,
         "v(vdd)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -0.3e-3),
         "i(vload)": np.full_like(time, iload), "i(vpout)": iload + C_OUT * dvdt,
         "v(xdut.ca)": ca, "v(xdut.cb)": cb,
-        "v(xdut.ga)": gate(time, 0.5e-9, 5e-9) if packets else off,
-        "v(xdut.gb)": gate(time, 0.5 / CARRIER + 0.5e-9, 16e-9, every=2) if packets else off,
+        "v(xdut.ga)": gate(time, 0.5e-9, 5e-9) * first if packets else off,
+        "v(xdut.gb)": gate(time, 0.5 / CARRIER + 0.5e-9, 16e-9, every=2) * first if packets else off,
         "v(xdut.xea.vfb)": np.full_like(time, 0.8), "v(xdut.xea.nint)": 0.5 + settle / INTEGRATOR_GAIN * time,
         "v(xdut.vea)": 0.1 + vea + dither * np.sin(2 * np.pi * CARRIER / 3 * time),
-        "v(xdut.vbase)": np.full_like(time, 0.1)}
+        "v(xdut.vbase)": np.full_like(time, 0.1),
+        "v(xdut.xsaw.vctl)": 0.45 + np.where(side_a, 3e-3, -3e-3) + trim * time / time[-1],
+        "v(xdut.xea.ncl)": np.full_like(time, clamp)}
     if tank:
         columns["v(src)"] = 3.3 * wave
         columns["i(vsrc)"] = (current + 2 * tank / 3.3) * wave
@@ -84,27 +90,33 @@ def regulation_case(name, vout, drift, settle, iload=10e-3, pin_power=40e-3, rip
 def regulation():
     """The reg cases; WINDOW is the five periods that post measures.
 
-    reg_known: 2.501 V at 10 mA, rising 1.5 mV over the window, so the output capacitor takes
-    C_OUT 1.5 mV / WINDOW = 4.068 mA more: 2.501 V x 14.068 mA = 35.184 mW out of 40 mW at the pins and 0.36 mW of
-    control, 87.18 % and 5.176 mW of loss: 61.97 % with the capacitor left out, 81.14 % with the tank's 3 mW
-    counted as input. Over the grid points that post takes, 0.25 ns inside the rises of ca, the ripple's crest at
-    both ends adds 10 uW: 87.20 % and 5.165 mW. The integrator settles 2 mV below the mean: 2.499 V. Ripple 2 mV
-    peak to peak.
+    reg_known: 2.501 V at 10 mA, rising 0.3 mV over the window, so the output capacitor takes
+    C_OUT 0.3 mV / WINDOW = 0.8137 mA more: 2.501 V x 10.8137 mA = 27.045 mW out of 40 mW at the pins and 0.36 mW
+    of control, 67.01 % and 13.315 mW of loss: 61.97 % with the capacitor left out, 62.39 % with the tank's 3 mW
+    counted as input. The integrator settles 2 mV below the mean: 2.499 V. Ripple 2 mV peak to peak.
     reg_unsettled_high: 2.505 V while the integrator heads for 80 mV higher, 2.585 V.
     reg_unsettled_low: 2.500 V, the integrator 4 mV lower.
     reg_low_settled: 40 uA, no packet, vea dithering 8 mV below to 4 mV above vbase, 2.485 V settled 2 mV
     higher; the capacitor gives 30 uA of the load, so 10 uA leaves the vout pin.
+    reg_light_burst: as reg_low_settled, but A and B conduct in their first window and skip the rest.
     reg_rail: 40 uA, no packet, vea 60 mV below vbase throughout, otherwise settled at 2.500 V.
     reg_drift_up, reg_drift_down: 2.500 V at 10 mA moving by +2.5 and -2.5 mV over the window.
+    reg_deficit: 2.500 V at 10 mA falling 1.1 mV over the window, so the vout pin delivers 10 less 2.983 mA, with
+    vea on its clamp.
+    reg_trim_walk: reg_known with the ramp trim walking 20 mV down over the record, 3.8 of its 6 mV steps in the
+    window.
     """
-    regulation_case("reg_known.dat", 2.501, 1.5e-3, -2e-3, tank=3e-3)
+    regulation_case("reg_known.dat", 2.501, 0.3e-3, -2e-3, tank=3e-3)
     regulation_case("reg_unsettled_high.dat", 2.505, 0.3e-3, 80e-3, pin_power=35e-3)
     regulation_case("reg_unsettled_low.dat", 2.500, -0.3e-3, -4e-3, pin_power=35e-3)
     light = {"iload": 40e-6, "pin_power": 0.05e-3, "ripple": 0.0, "packets": False, "drift": -30e-6 / C_OUT * WINDOW}
     regulation_case("reg_low_settled.dat", 2.485, settle=2e-3, vea=-2e-3, dither=6e-3, **light)
+    regulation_case("reg_light_burst.dat", 2.485, settle=2e-3, vea=-2e-3, dither=6e-3, **{**light, "packets": "burst"})
     regulation_case("reg_rail.dat", 2.500, settle=0.5e-3, vea=-60e-3, **light)
     regulation_case("reg_drift_up.dat", 2.500, 2.5e-3, -1e-3, pin_power=42e-3)
     regulation_case("reg_drift_down.dat", 2.500, -2.5e-3, 1e-3, pin_power=35e-3)
+    regulation_case("reg_deficit.dat", 2.500, -1.1e-3, 0.0, pin_power=28e-3, vea=0.19)
+    regulation_case("reg_trim_walk.dat", 2.501, 0.3e-3, -2e-3, trim=-20e-3)
 
 
 def step_case(name, drift, low, final, tau=1e-6):
