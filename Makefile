@@ -120,3 +120,9 @@ model-runs: build/pex/power_stage.spice build/logic/ocarect_seq_cosim.so
 # Datasheet plots from the runs above, written into doc/
 plots:
 	$(PYTHON) doc/plots.py
+
+# Long whole-circuit records at tt, ss_cold and ff_hot, outside CI (about eight hours of CPU, three at a time).
+# Each run leaves its folder under build/records and the table build/records/records.md.
+.PHONY: records
+records: build/pex/power_stage.spice build/logic/ocarect_seq_cosim.so
+	$(PYTHON) records/run.py

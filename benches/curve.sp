@@ -2,10 +2,7 @@ ocarectifier regulation at any load, for the datasheet curves
 .include rectifier.inc
 .param amp=3.3 iload=10m
 .param carrier=13.56meg
-* Expected vea at 10 mA, the same fit as in reg.sp
-.param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
 .csparam iload_now={iload}
-.csparam vea_heavy={vea_heavy}
 .param vea_skip=0.017
 .csparam vea_skip={vea_skip}
 

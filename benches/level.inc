@@ -18,13 +18,13 @@ else
   let vea_start = vea_heavy
 end
 set vea_start = $&vea_start
-let vea_floor = vbase_v + skip_offset
-set vea_floor = $&vea_floor
+set vbase_start = $&vbase_v
 option klu
 
 * At 10 mA, correct vea from a short first run, so that the rectifier delivers the load from the start. This is one
-* Newton step on the mean current of the run's last two carrier periods, with the slope of tt at 3.3 V, never below
-* the skip threshold, where a skip-served load is carried by the smallest packets.
+* Newton step on the mean current of two carrier periods from 0.1 us, where the measuring windows start. The step
+* moves the start value, because vea settles 10 to 13 mV above it within the first carrier period whatever the
+* start. It never goes below vbase, where a skip-served load is carried by the smallest packets.
 if iload_now >= 5m
   let vea_fit_v = $vea_start
   print vea_fit_v
@@ -32,9 +32,9 @@ if iload_now >= 5m
   set voff_start = $&voff_start
   alterparam voff = $voff_start
   reset
-  tran 1n 0.2u 0 0.1n
-  meas tran iout_first avg i(vpout) from=52.5n to=200n
-  meas tran vea_first avg v(xdut.vea) from=52.5n to=200n
+  tran 1n 0.25u 0 0.1n
+  meas tran iout_first avg i(vpout) from=100n to=247.5n
+  meas tran vea_first avg v(xdut.vea) from=100n to=247.5n
   let vea_move = (iload_now - iout_first)/vea_slope
   if vea_move > 0.04
     let vea_move = 0.04
@@ -42,9 +42,9 @@ if iload_now >= 5m
   if vea_move < -0.04
     let vea_move = -0.04
   end
-  let vea_next = vea_first + vea_move
-  if vea_next < $vea_floor
-    let vea_next = $vea_floor
+  let vea_next = $vea_start + vea_move
+  if vea_next < $vbase_start
+    let vea_next = $vbase_start
   end
   set vea_start = $&vea_next
 end

@@ -23,12 +23,22 @@ clight light 0 10f
 .param window_ns={(3.14159265 - 2*asin(2.5/amp))/(6.283185307*carrier)*1e9}
 .param vctl_start={0.008 + (vdd < 1.14 ? 0.3184 + 3.313/window_ns : (vdd < 1.26 ? 0.2698 + 2.915/window_ns : 0.2104 + 2.618/window_ns))}
 
+* Start value of vea at 10 mA, fitted at each corner to the runs whose window carried 10 mA, with vdd standing for
+* the corner. vea settles 10 to 13 mV above its start value within the first carrier period.
+.param vea_heavy={0.1227 - 0.0696*(amp - 3.3) + 0.166*(amp - 3.3)*(amp - 3.3) + (vdd > 1.2 ? 0.1125 : 0.099)*(vdd - 1.2)}
+.csparam vea_heavy={vea_heavy}
+
 * Skip threshold above vbase at the window start, from skip_threshold at each corner with vdd standing for the
-* corner, the margin above it at which a 40 uA run starts vea, and the current's slope against vea at 10 mA (tt,
-* 3.3 V), which the first run of a 10 mA start uses.
+* corner, and the margin above it at which a 40 uA run starts vea. The first run of a 10 mA start corrects vea with
+* the current's slope against vea's start: 0.13 mA/mV where the conduction angle carries 10 mA (tt, 3.3 V), and
+* 0.6 mA/mV where skipped half-cycles do (ss_cold, 3.4 V), as the first run's two periods read it.
 .csparam skip_offset={vdd < 1.14 ? 14.4e-3 : (vdd < 1.26 ? 12.8e-3 : 22.9e-3)}
 .csparam burst_margin=8e-3
-.csparam vea_slope=0.13
+.csparam vea_slope={vdd < 1.14 && amp > 3.15 ? 0.6 : 0.13}
 
 * Start the slow states that the servo does not set: the ramp trim and the vmax rail
 .ic v(xdut.xsaw.vctl)={vctl_start} v(xdut.vmax)={amp-0.13}
+
+* Seed the level search's operating point near its answer. Without a seed, gmin and source stepping failed at
+* ss_cold, 3.0 V and 40 uA for mismatch sample 2, and the transient fallback stopped on a singular matrix.
+.nodeset v(vout)=2.5 v(xdut.vmax)={amp-0.13} v(xdut.vea)=0.1

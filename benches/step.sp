@@ -2,10 +2,7 @@ ocarectifier load step from 40 uA to 10 mA
 .include rectifier.inc
 .param amp=3.3
 .param carrier=13.56meg
-* Expected vea at 10 mA, fitted to the first runs at each corner, with vdd standing for the corner
-.param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
 .csparam iload_now=40e-6
-.csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)

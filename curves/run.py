@@ -1,11 +1,7 @@
 """Datasheet runs at the typical corner"""
 
 import argparse
-import json
-import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
@@ -24,41 +20,6 @@ def label(load):
 
 def curve_folder(amplitude, load):
     return OUT / f"curve_{amplitude:.1f}_{label(load)}".replace(".", "v", 1)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                             text=True, check=True).stdout.strip()
-    return head, not changes
-
-
-def run_all(jobs, parallel):
-    """Run each (out folder, signoff sim arguments), parallel at a time, and record commit and CPU in each folder."""
-    head, clean = commit()
-    if not clean:
-        print(f"curves: the work tree differs from commit {head[:7]}, so the runs record that")
-    waiting, running = list(jobs), {}
-    while waiting or running:
-        while waiting and len(running) < parallel:
-            out, arguments = waiting.pop(0)
-            command = ["signoff", "sim", *arguments, "--corner", "tt", "--samples", "0", "--out", str(out)]
-            out.parent.mkdir(parents=True, exist_ok=True)
-            log = open(out.with_suffix(".log"), "w")
-            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (out, command, log, time.monotonic())
-            print(f"curves: started {out.name}", flush=True)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        out, command, log, start = running.pop(pid)
-        log.close()
-        record = {"commit": head, "clean": clean, "command": " ".join(command),
-                  "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - start, 1),
-                  "exit": os.waitstatus_to_exitcode(status)}
-        out.mkdir(exist_ok=True)
-        (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
-        print(f"curves: {out.name} done, exit {record['exit']}, {record['cpu_s']:g} s CPU", flush=True)
 
 
 def curve_row(amplitude, load):
@@ -86,8 +47,10 @@ def curve_row(amplitude, load):
 def curves(arguments):
     points = [(amplitude, load) for amplitude in AMPLITUDES for load in LOADS]
     if not arguments.reuse:
-        run_all([(curve_folder(amplitude, load), [CONFIG, "curve", "--at", f"amp={amplitude}", "--at",
-                                                  f"iload={load:g}"]) for amplitude, load in points], arguments.jobs)
+        jobs = [(curve_folder(amplitude, load),
+                 [CONFIG, "curve", "--corner", "tt", "--at", f"amp={amplitude}", "--at", f"iload={load:g}"])
+                for amplitude, load in points]
+        runs.run_all(jobs, arguments.jobs)
     header = ["Amplitude (V)", "Load (mA)", "VOUT (V)", "Current out (mA)", "Packets", "Efficiency (%)",
               "Loss (mW)", "Control (uW)", "Drift (mV)", "Start vea (V)", "Settled", "Transient CPU (s)",
               "Run CPU (s)"]
@@ -106,7 +69,7 @@ def curves(arguments):
 def losses_split(arguments):
     out = OUT / ("losses_3v3_10m_schematic" if arguments.schematic else "losses_3v3_10m")
     if not arguments.reuse:
-        run_all([(out, [CONFIG, "losses", "--at", "amp=3.3", "--at", "iload=10e-3",
+        runs.run_all([(out, [CONFIG, "losses", "--corner", "tt", "--at", "amp=3.3", "--at", "iload=10e-3",
                         *(["--schematic"] if arguments.schematic else [])])], 1)
     try:
         values, problems = runs.figures(runs.point_folder(out, "losses") / "command.log")
@@ -137,7 +100,7 @@ def step(arguments, long=False):
     bench = "step_long" if long else "step"
     if not arguments.reuse:
         config = CONFIG if long else "signoff/ocarectifier.toml"
-        run_all([(out, [config, bench, "--at", "amp=3.0"])], 1)
+        runs.run_all([(out, [config, bench, "--corner", "tt", "--at", "amp=3.0"])], 1)
     try:
         values, problems = runs.figures(runs.point_folder(out, bench) / "post.log")
         record = runs.provenance(out)
@@ -156,8 +119,8 @@ def model_runs(arguments):
     """The model benches at tt, for the datasheet's model plots."""
     out = Path("build/model")
     if not arguments.reuse:
-        run_all([(out / "loop", ["signoff/ocarectifier.toml", "model_loop"]),
-                 (out / "step", ["signoff/ocarectifier.toml", "model_step"])], 2)
+        runs.run_all([(out / "loop", ["signoff/ocarectifier.toml", "model_loop", "--corner", "tt"]),
+                 (out / "step", ["signoff/ocarectifier.toml", "model_step", "--corner", "tt"])], 2)
     for name, bench in (("loop", "model_loop"), ("step", "model_step")):
         try:
             values, _ = runs.figures(runs.point_folder(out / name, bench) / "command.log")

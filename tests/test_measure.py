@@ -200,23 +200,28 @@ def test_skip_served_band_is_one_packet(excess, passes, tmp_path, monkeypatch, c
 
 
 def test_trim_dither_passes_and_walk_fails(tmp_path, monkeypatch, capsys):
+    """A trim that dithers one 6 mV step between the sides passes; one that walks 20 mV down over the record fails."""
     code, values, _ = run_post(tmp_path, "reg", "reg_known.dat", monkeypatch, capsys)
     assert code == 0
-    assert values["vctl_move_mv"] == pytest.approx(6.0, abs=0.1)
-    assert values["vctl_steps"] == pytest.approx(1.0, abs=0.05)
+    assert values["vctl_spread_mv"] == pytest.approx(6.0, abs=0.1)
+    assert values["vctl_move_mv"] == pytest.approx(0.0, abs=0.1)
+    assert values["vctl_steps"] == pytest.approx(0.0, abs=0.02)
     code, values, printed = run_post(tmp_path, "reg", "reg_trim_walk.dat", monkeypatch, capsys)
     assert code == 1
-    assert "vctl_steps = 3." in printed and "more than two of its steps" in printed
+    assert "the ramp trim moves -15.0 mV over the window, more than 2 of its steps" in printed
 
 
 def test_trim_movement():
+    """A staircase of three 4 mV steps down, then flat (10 mV between the first and last pairs); a dither; too few samples."""
     time = np.linspace(0, 1e-6, 1001)
     instants = np.arange(0, 10) * 0.1e-6 + 0.05e-6
     staircase = 0.45 - 4e-3 * np.floor(time / 0.1e-6).clip(0, 3)
-    assert measure.trim_movement(time, staircase, instants) == pytest.approx((12e-3, 3.0), abs=1e-6)
-    assert measure.trim_movement(time, np.full_like(time, 0.45), instants) == (0.0, 0.0)
+    assert measure.trim_movement(time, staircase, instants) == pytest.approx((12e-3, -10e-3, 4e-3), abs=1e-6)
+    dither = 0.45 + 3e-3 * np.where(np.floor(time / 0.1e-6) % 2, 1, -1)
+    assert measure.trim_movement(time, dither, instants) == pytest.approx((6e-3, 0.0, 6e-3), abs=1e-6)
+    assert measure.trim_movement(time, np.full_like(time, 0.45), instants) == (0.0, 0.0, 0.0)
     with pytest.raises(WaveformError):
-        measure.trim_movement(time, staircase, instants[:2])
+        measure.trim_movement(time, staircase, instants[:3])
 
 
 def test_skipped_after_first_packet():

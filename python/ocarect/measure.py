@@ -120,17 +120,16 @@ def skipped_after_first_packet(found):
 
 
 def trim_movement(time, vctl, instants, least=1e-3):
-    """(range, steps) of the ramp trim sampled at the given instants.
+    """(spread, move, step) of the ramp trim sampled at the given instants.
 
-    range is the largest less the smallest sample. A step is the median jump between neighbouring samples of
-    least or more, so steps is the range in those; a trim that never jumps moves by no step.
+    spread is the largest less the smallest sample, and move the mean of the last two samples less that of the
+    first two, so that the dither between the two sides cancels. A step is the median jump between neighbouring
+    samples of least or more, or zero for a trim that never jumps.
     """
-    if len(instants) < 3:
+    if len(instants) < 4:
         raise WaveformError(f"{len(instants)} window starts, too few to follow the ramp trim")
     values = np.interp(instants, time, vctl)
-    spread = float(values.max() - values.min())
     jumps = np.abs(np.diff(values))
     jumps = jumps[jumps >= least]
-    if not len(jumps):
-        return spread, 0.0
-    return spread, spread / float(np.median(jumps))
+    step = float(np.median(jumps)) if len(jumps) else 0.0
+    return float(values.max() - values.min()), float(values[-2:].mean() - values[:2].mean()), step

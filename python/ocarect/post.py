@@ -27,11 +27,11 @@ VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least onc
 # A load of HEAVY or more must be delivered: the mean current out of the vout pin within CURRENT_BAND of the load,
 # or within one packet over the window where the load is served by skipping. A lighter window must hold packets and
 # skipped half-cycles after them. vea must stay HEADROOM below its clamp, and the ramp trim, sampled at the start of
-# every window, must span no more than two of its own steps; the limit lies halfway to the third.
+# every window, must move by no more than TRIM_STEPS of its own steps from the window's start to its end.
 HEAVY = 1e-3
 CURRENT_BAND = 1e-3
 HEADROOM = 20e-3
-TRIM_STEPS = 2.5
+TRIM_STEPS = 2
 STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
 STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
 STEP_BAND = 25e-3
@@ -98,9 +98,10 @@ def regulation_figures(table):
         "packet_ma": 1e3 * iout / packets_inside if packets_inside else 0.0,
         "vea_headroom_mv": 1e3 * float(np.min(table["v(xdut.xea.ncl)"] - table["v(xdut.vea)"])),
     }
-    spread, steps = measure.trim_movement(time, table["v(xdut.xsaw.vctl)"], inside)
-    figures["vctl_move_mv"] = 1e3 * spread
-    figures["vctl_steps"] = steps
+    spread, move, step = measure.trim_movement(time, table["v(xdut.xsaw.vctl)"], inside)
+    figures["vctl_spread_mv"] = 1e3 * spread
+    figures["vctl_move_mv"] = 1e3 * move
+    figures["vctl_steps"] = abs(move) / step if step else 0.0
     return figures, table
 
 
@@ -201,8 +202,8 @@ def settling_problems(figures):
         problems.append(f"vea_headroom_mv = {figures['vea_headroom_mv']:.1f}: vea comes within "
                         f"{1e3 * HEADROOM:g} mV of its clamp")
     if figures["vctl_steps"] > TRIM_STEPS:
-        problems.append(f"vctl_steps = {figures['vctl_steps']:.1f}: the ramp trim spans "
-                        f"{figures['vctl_move_mv']:.1f} mV, more than two of its steps")
+        problems.append(f"vctl_steps = {figures['vctl_steps']:.1f}: the ramp trim moves "
+                        f"{figures['vctl_move_mv']:+.1f} mV over the window, more than {TRIM_STEPS} of its steps")
     return problems
 
 

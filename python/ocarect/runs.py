@@ -1,7 +1,10 @@
 """Finished signoff sim runs, read back from their folders"""
 
 import json
+import os
 import re
+import subprocess
+import time
 from pathlib import Path
 
 from .waveform import WaveformError
@@ -67,3 +70,41 @@ def caption(out, bench, corner="tt"):
     record = provenance(out)
     commit = record["commit"][:7] + ("" if record["clean"] else " with uncommitted changes")
     return f"{out} (commit {commit}, {corner}, {netlist(point_folder(out, bench))} power stage)"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                             text=True, check=True).stdout.strip()
+    return head, not changes
+
+
+def run_all(jobs, parallel):
+    """Run each (out folder, signoff sim arguments), parallel at a time, and record commit and CPU in each folder.
+
+    The arguments name the configuration, the bench, the corner and the parameters; every run has no mismatch.
+    """
+    head, clean = commit()
+    if not clean:
+        print(f"runs: the work tree differs from commit {head[:7]}, so the runs record that")
+    waiting, running = list(jobs), {}
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            out, arguments = waiting.pop(0)
+            command = ["signoff", "sim", *arguments, "--samples", "0", "--out", str(out)]
+            out.parent.mkdir(parents=True, exist_ok=True)
+            log = open(out.with_suffix(".log"), "w")
+            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (out, command, log, time.monotonic())
+            print(f"runs: started {out.name}", flush=True)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        out, command, log, start = running.pop(pid)
+        log.close()
+        record = {"commit": head, "clean": clean, "command": " ".join(command),
+                  "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "wall_s": round(time.monotonic() - start, 1),
+                  "exit": os.waitstatus_to_exitcode(status)}
+        out.mkdir(exist_ok=True)
+        (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(f"runs: {out.name} done, exit {record['exit']}, {record['cpu_s']:g} s CPU", flush=True)

@@ -103,8 +103,8 @@ def regulation():
     reg_drift_up, reg_drift_down: 2.500 V at 10 mA moving by +2.5 and -2.5 mV over the window.
     reg_deficit: 2.500 V at 10 mA falling 1.1 mV over the window, so the vout pin delivers 10 less 2.983 mA, with
     vea on its clamp.
-    reg_trim_walk: reg_known with the ramp trim walking 20 mV down over the record, 3.8 of its 6 mV steps in the
-    window.
+    reg_trim_walk: reg_known with the ramp trim walking 20 mV down over the record, so that the window's last two
+    samples lie 15 mV, 2.5 of its 6 mV steps, below its first two.
     """
     regulation_case("reg_known.dat", 2.501, 0.3e-3, -2e-3, tank=3e-3)
     regulation_case("reg_unsettled_high.dat", 2.505, 0.3e-3, 80e-3, pin_power=35e-3)
