@@ -16,12 +16,13 @@ bservo level vout i=v(cut)*(v(level) - v(vout))
 xdut rfa rfb vout vdd vref rst_n light 0 ocarect
 clight light 0 10f
 
-* Start the ramp trim 8 mV, about one step, above the value at which it settles for this corner and window, so that
-* the first reset pulses trim_dn and ends the logic's hold-off, and the trim is settled from the second window on.
-* sawtooth_trim settles at a + b / window, fitted at 13.8 and 17.4 ns for each corner with vdd standing for the
-* corner.
+* Start the ramp trim 8 mV, about one step, above the value at which it settles, so that the first reset pulses
+* trim_dn and ends the logic's hold-off, and the trim dithers about its value from the second window on. The level
+* search's first run replaces the fit, a + b / window from sawtooth_trim at 13.8 and 17.4 ns for each corner with vdd
+* standing for the corner, by the value at which this sample's own trim settles.
 .param window_ns={(3.14159265 - 2*asin(2.5/amp))/(6.283185307*carrier)*1e9}
-.param vctl_start={0.008 + (vdd < 1.14 ? 0.3184 + 3.313/window_ns : (vdd < 1.26 ? 0.2698 + 2.915/window_ns : 0.2104 + 2.618/window_ns))}
+.param vctl_settled={vdd < 1.14 ? 0.3184 + 3.313/window_ns : (vdd < 1.26 ? 0.2698 + 2.915/window_ns : 0.2104 + 2.618/window_ns)}
+.param vctl_start={vctl_settled + 0.008}
 
 * Start value of vea at 10 mA, fitted at each corner to the runs whose window carried 10 mA, with vdd standing for
 * the corner. vea settles 10 to 13 mV above its start value within the first carrier period.
@@ -30,11 +31,12 @@ clight light 0 10f
 
 * Skip threshold above vbase at the window start, from skip_threshold at each corner with vdd standing for the
 * corner, and the margin above it at which a 40 uA run starts vea. The first run of a 10 mA start corrects vea with
-* the current's slope against vea's start: 0.13 mA/mV where the conduction angle carries 10 mA (tt, 3.3 V), and
-* 0.6 mA/mV where skipped half-cycles do (ss_cold, 3.4 V), as the first run's two periods read it.
+* the current's slope against vea's start value where the conduction angle carries 10 mA (tt, 3.3 V), and from
+* VOUT's offset where skipped half-cycles do (ss_cold above 3.15 V).
 .csparam skip_offset={vdd < 1.14 ? 14.4e-3 : (vdd < 1.26 ? 12.8e-3 : 22.9e-3)}
 .csparam burst_margin=8e-3
-.csparam vea_slope={vdd < 1.14 && amp > 3.15 ? 0.6 : 0.13}
+.csparam vea_slope=0.13
+.csparam skip_served={vdd < 1.14 && amp > 3.15 ? 1 : 0}
 
 * Start the slow states that the servo does not set: the ramp trim and the vmax rail
 .ic v(xdut.xsaw.vctl)={vctl_start} v(xdut.vmax)={amp-0.13}

@@ -549,28 +549,65 @@ with the same mismatch draw. At DC the integrator capacitor opens the loop, so a
 plus vea through 1 S. Every operating point then leaves the OTA in its linear range, with vout at the level at
 which this circuit's error amplifier balances and vea at that level less voff. The servo is cut by a PWL source
 1 ps after t = 0, so the transient's own operating point is one of these and every state of the loop (the OTA's
-inner nodes, the integrator capacitor, vfb) starts consistent. Only the ramp trim (vctl at 0.44 V) and the vmax
+inner nodes, the integrator capacitor, vfb) starts consistent. Only the ramp trim (vctl) and the vmax
 rail (0.13 V below the amplitude) are set by initial conditions, and the tank's inductor is preset to its
 steady-state current at t = 0.
 
-- The level search runs with voff = 2.3 V and prints `level_v`.
-- At 10 mA the transient starts at the level with vea at a value fitted to the runs at each corner (0.146 V at
-  3.3 V and tt, with 0.095 V per volt of amplitude and a vdd term standing for the corner).
-- At 40 uA the transient starts at the level with vea at the ramp base, which lies within the PWM comparator's
-  offset (about -5 to +25 mV) of the skip threshold. When the threshold lies above the base, no packet comes
-  until the output has fallen far enough, which at 40 uA takes longer than the run, so the window holds no packet
-  and reads the level. When it lies below, a few packets raise the output by the offset over the proportional
-  gain (about 6.4 mV of vea for each mV of VOUT), under 1 mV.
+- The level search runs with voff = 2.3 V and prints `level_v`. Its operating point is seeded with VOUT at 2.5 V,
+  vmax at 0.13 V below the amplitude and vea at 0.1 V (see the failures below).
+- At 40 uA the transient starts at the level with vea 8 mV above the skip threshold, which lies 12.8 (tt), 14.4
+  (ss_cold) and 22.9 mV (ff_hot) above vbase (`skip_threshold`). vea settles 10 to 13 mV above its start value
+  within the first carrier period, so the run opens on a burst of packets that raises VOUT until the
+  proportional path (about 6.4 mV of vea for each mV of VOUT) takes vea below the threshold, and skipped
+  half-cycles follow. The window starts at 30 ns, as the hold-off ends, so that it holds both.
+- At 10 mA the transient starts at the level with vea at a value fitted to the runs at each corner, and a first
+  run of 0.25 us corrects it. The mean current out of the vout pin over its two carrier periods from 0.1 us
+  gives one Newton step on the start value, with 0.13 mA/mV where the conduction angle carries the load and
+  0.6 mA/mV where skipped half-cycles do (ss_cold at 3.4 V). The step moves the start value rather than the
+  window's vea, because of the settling above.
+- The ramp trim starts 8 mV, about one step, above the value at which the sawtooth's own bench settles for the
+  corner and window, so that the first reset ends the hold-off and the trim dithers about its value from the
+  second window on.
 
-Every run prints `level_v`, `vbase_v` and `vea_start_v`. `reg` runs 0.65 us and measures its last 0.45 us over whole carrier
-periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of the VOUT at which the integrator
-stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
-vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
-10 mA in 100 ns and runs to 1.9 us. It takes its band about the level of the 0.5 us before the step and fails if
-VOUT is not back within 25 mV of it at the end. `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at
-3.4 V, each from its own level, and both must pass `reg`'s settling checks. `stress` runs 0.45 us and keeps every
-node of the last two carrier periods. Output power is taken from the current out of the vout pin, so the energy
-that the 1 uF capacitor takes or gives in the window is counted.
+Every run prints `level_v`, `vbase_v` and `vea_start_v`. `reg` measures over whole carrier periods, at 40 uA from
+30 ns to 0.5 us and at 10 mA from 0.1 to 0.55 us. A window fails as unsettled unless it meets every test below.
+
+| Test | Limit |
+|---|---|
+| mean VOUT less the VOUT at which the integrator stops drifting (`vout_settle_v`) | 3 mV |
+| drift of VOUT's straight-line trend over the window | 2 mV |
+| mean current out of the vout pin less the load, at 1 mA and more (`excess_ma`) | 1 mA, or one packet over the window where half-cycles are skipped (`packet_ma`) |
+| packets, and half-cycles skipped after the first packet, below 1 mA | at least one of each |
+| vea below its clamp, the error amplifier's ncl (`vea_headroom_mv`) | 20 mV |
+| mean of the trim's last two samples at window starts less that of its first two (`vctl_move_mv`) | two of its own steps (`vctl_steps`) |
+
+A window also fails when vea stays more than 20 mV below vbase (vea on its bottom rail). At 40 uA the window's
+loss (`loss_window_mw`) holds the burst, which delivers 1.2 to 1.3 mA, so `loss_mw` scales it to the load: the
+loss of the whole carrier periods without a packet (`loss_static_mw`) plus the rest times the load over the
+delivered current. In the first runs at tt, 3.0 V, and ff_hot, 3.4 V (commit e92578e with the scaling added, one
+run each), the window lost 1.32 and 1.88 mW, the static part 0.86 and 1.14 mW, and the scaled loss was 0.87 and
+1.17 mW, against 1.5 mW.
+
+`step`, `release`, `line` and `stress` are described with their figures below. Output power is taken from the
+current out of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window is counted.
+
+- **A 40 uA window held no packet** (CI run of commit d4c8f0d). vea started at vbase, 12 to 23 mV below the skip
+  threshold, and VOUT sank about 0.06 mV/us, so every 40 uA window read the servo's balance and the skip regime
+  never ran on transistors. The start above the threshold and the rule above fix it.
+- **10 mA windows delivered 11.1 to 12.0 mA** (same run), so their efficiency was taken off steady state, and a
+  record that delivered 7 mA with vea on its clamp passed. The first run and the current and headroom tests fix it.
+  A first form of the correction took the Newton step from the first run's mean vea, which missed by the settling
+  above (ff_hot, 3.0 V: the window still carried 11.4 mA). Its measurement from 52.5 ns read 10.6 mA at ss_cold,
+  3.4 V, where the window then carried 13.4 mA, because vea was still settling; it now starts at 0.1 us. At that
+  corner a start 5 mV lower moved the window's current by 1.7 mA (0.34 mA/mV) where the conduction angle moves it
+  by 0.13 mA/mV.
+- **A 15 mV trim start moved the trim three steps in a 40 uA window** that starts at 30 ns. An 8 mV start needs
+  one. The range of the samples also counted the skip pattern, whose skipped half-cycles step the trim up (2.4
+  steps at ss_cold, 3.4 V, 10 mA, with a settled trim), so the test takes the movement between the window's ends.
+- **The level search's operating point failed at ss_cold, 3.0 V, 40 uA, mismatch sample 2** (CI run of commit
+  7d99d77). gmin and source stepping failed, and the transient fallback stopped on a singular matrix at the logic's
+  output bridge. The same deck converged when the `alterparam` and `reset` before the operating point were left
+  out, and with the seed above. The seed is kept, since the search must be repeatable within one deck.
 
 - **A start with vea and the integrator forced by initial conditions kicked vea.** The previous benches started
   from `.ic` on vout, vea and the integrator node. The OTA's inner nodes were then not consistent with vea, and at
