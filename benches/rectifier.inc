@@ -30,11 +30,12 @@ clight light 0 10f
 .csparam vea_heavy={vea_heavy}
 
 * Skip threshold above vbase at the window start, from skip_threshold at each corner with vdd standing for the
-* corner, and the margin above it at which a 40 uA run starts vea. The first run of a 10 mA start corrects vea with
-* the current's slope against vea's start value where the conduction angle carries 10 mA (tt, 3.3 V), and from
-* VOUT's offset where skipped half-cycles do (ss_cold above 3.15 V).
+* corner, and the margins above it at which a 40 uA run starts vea, in its first run and in the run measured. The
+* first run of a 10 mA start corrects vea with the current's slope against vea's start value where the conduction
+* angle carries 10 mA (tt, 3.3 V), and from VOUT's offset where skipped half-cycles do (ss_cold above 3.15 V).
 .csparam skip_offset={vdd < 1.14 ? 14.4e-3 : (vdd < 1.26 ? 12.8e-3 : 22.9e-3)}
-.csparam burst_margin=8e-3
+.csparam burst_margin=4e-3
+.csparam first_margin=25e-3
 .csparam vea_slope=0.13
 .csparam skip_served={vdd < 1.14 && amp > 3.15 ? 1 : 0}
 
