@@ -598,6 +598,42 @@ that the 1 uF capacitor takes or gives in the window is counted.
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
   voltage. Those figures also left out the output capacitor and included the selectors' loss (`stage_off`).
 
+### Level under mismatch
+
+`level_op` (benches/level_op.sp) runs the level search's operating point and nothing else. The deck is the whole
+circuit in its bench surroundings with the servo of benches/rectifier.inc, at 3.0 V and 40 uA, and it prints
+`vout_v`, the VOUT at which the error amplifier balances. A sample takes about 2 s, so the row `level_mismatch`
+judges 30 samples at each corner, with the mean plus and minus 3 sigma held to 2.425 to 2.575 V. In the operating
+point the carrier stands at zero, so the level does not depend on the amplitude, and the load only moves vea by
+the servo's 1 ohm.
+
+| Corner | Samples with a value | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) | Lowest, highest (V) | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 2.50675 | 8.40 | 2.4816 | 2.5319 | 2.4857, 2.5234 | 67 |
+| ss_cold | 29 | 2.50638 | 8.50 | 2.4809 | 2.5319 | 2.4855, 2.5233 | 69 |
+| ff_hot | 30 | 2.50874 | 8.55 | 2.4831 | 2.5344 | 2.4873, 2.5250 | 68 |
+
+The figures come from `signoff sim signoff/ocarectifier.toml level_op --corner CORNER --samples 30 -j 1` at commit
+6096faf, the schematics of the blocks with the extracted power stage. The wall time is that of the whole
+`signoff sim`, one sample at a time.
+
+- **The level search's reset brings back KLU.** benches/level.inc sets `option sparse` and then runs `alterparam`
+  and `reset`. The reset reloads the circuit with the configuration's options, so its operating point runs on KLU
+  ("Using KLU as Direct Linear Solver" in every run.log). A first `level_op` with that sequence reproduced the CI
+  failure at ss_cold, sample 2: gmin and source stepping failed, and the transient fallback stopped with
+  "singular matrix: check node a.xdut.abridge_out#branch_1_0" and "Transient op failed, timestep too small". At tt
+  samples 4, 9, 17 and 26 needed the fallback. On Sparse, without the reset, ss_cold sample 2 converges by
+  dynamic gmin stepping (2.5111 V). Fix: `level_op` sets Sparse and runs no reset. The level search itself still
+  runs on KLU.
+- **The transient fallback is no operating point.** When gmin and source stepping fail, ngspice runs a
+  pseudo-transient from the initial conditions for a fixed 10 us and takes its last point. At tt it gave 2.5093 V
+  for sample 26 (and 2.5084 V for sample 9), where Sparse's direct solution is 2.5049 V (2.5073 V). Fix:
+  `level_op` turns the fallback off (`optran 1 1 1 0 0 0`), so a failed operating point voids the run.
+- **ss_cold, sample 28 has no operating point on Sparse.** Dynamic and true gmin stepping fail, and source stepping
+  stops with the supply at 0.19 V of 1.08 V. 20 and 100 steps of either kind and `itl1=1000` did not help. On KLU
+  the same sample converges by dynamic gmin stepping at 2.50743 V, and Sparse's fallback gave 2.50744 V. The row
+  has 29 values at ss_cold and stays open in signoff/pending.
+
 ## Convergence
 
 The first circuit's whole-circuit runs stopped with "timestep too small" at random places (21 of 78 runs in its
