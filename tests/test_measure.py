@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ocarect import measure, post, stress
+from ocarect import measure, post, ramp, stress
 from ocarect.waveform import WaveformError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -240,48 +240,88 @@ def test_undershoot_sign():
 
 # line
 
-def run_line(tmp_path, low, high, monkeypatch, capsys):
-    """Run post line on two reg-style tables, each a case name or a table changed in the test."""
-    for name, case in (("low", low), ("high", high)):
-        table = read_table(CASES / case) if isinstance(case, str) else case
-        with open(tmp_path / f"line_{name}.dat", "w") as out:
-            out.write(" ".join(table) + "\n")
-            np.savetxt(out, np.column_stack(list(table.values())), fmt="%.10g")
-    return post_in(tmp_path, "line", monkeypatch, capsys)
-
-
-def shifted(case, volts):
+def ramp_record(case, change=None):
+    """A line case as a table, changed by change(table) when given."""
     table = read_table(CASES / case)
-    table["v(vout)"] = table["v(vout)"] + volts
+    if change:
+        change(table)
     return table
 
 
-@pytest.mark.parametrize("shift", [19.25e-3, -19.25e-3])
-def test_line_regulation(shift, tmp_path, monkeypatch, capsys):
-    """The high amplitude settles 19.25 mV above or below the low one."""
-    code, values, _ = run_line(tmp_path, "reg_known.dat", shifted("reg_known.dat", shift), monkeypatch, capsys)
+@pytest.mark.parametrize("case, excursion", [("line_up.dat", 8.5), ("line_down.dat", 7.5)])
+def test_line_levels_and_excursion(case, excursion, tmp_path, monkeypatch, capsys):
+    """Both cases hold 2.5050 V before the ramp and settle at 2.5065 V after it; the larger swing is the excursion."""
+    code, values, _ = run_post(tmp_path, "line", case, monkeypatch, capsys)
     assert code == 0
-    assert values["dvout_mv"] == pytest.approx(19.25, abs=0.01)
-    assert values["vout_high_v"] - values["vout_low_v"] == pytest.approx(shift, abs=1e-5)
+    assert values["vout_low_v"] == pytest.approx(2.5050, abs=2e-5)
+    assert values["vout_high_v"] == pytest.approx(2.5065, abs=2e-5)
+    assert values["dvout_mv"] == pytest.approx(1.5, abs=0.02)
+    assert values["excursion_mv"] == pytest.approx(excursion, abs=0.02)
 
 
-@pytest.mark.parametrize("low, high, says", [
-    ("reg_known.dat", "reg_drift_up.dat", "at the high amplitude: unsettled: drift_mv = +2.5"),
-    ("reg_unsettled_high.dat", "reg_known.dat", "at the low amplitude: unsettled: vout_v")])
-def test_line_unsettled_level_fails(low, high, says, tmp_path, monkeypatch, capsys):
-    code, values, printed = run_line(tmp_path, low, high, monkeypatch, capsys)
+def test_line_span_of_the_ramp():
+    table = ramp_record("line_up.dat")
+    start, stop = ramp.ramp_span(table["time"], table["v(envelope)"])
+    assert start == pytest.approx(3 / CARRIER, abs=0.3e-9)
+    assert stop == pytest.approx(5 / CARRIER, abs=0.3e-9)
+
+
+def drift_after(table):
+    """vout rising 3 mV over the last 0.45 us."""
+    late = table["time"] > table["time"][-1] - 0.45e-6
+    table["v(vout)"][late] += 3e-3 * (table["time"][late] - table["time"][-1] + 0.45e-6) / 0.45e-6
+
+
+def offset_before(table):
+    """The integrator heading 5 mV away from vout until the ramp."""
+    early = table["time"] < 3 / CARRIER
+    table["v(xdut.xea.nint)"][early] = 0.5 + 5e-3 / post.INTEGRATOR_GAIN * table["time"][early]
+    table["v(xdut.xea.nint)"][~early] += 4.5e-3 / post.INTEGRATOR_GAIN * 3 / CARRIER
+
+
+@pytest.mark.parametrize("change, says", [
+    (drift_after, "after the ramp: unsettled: drift_mv = +2.4"),
+    (offset_before, "before the ramp: unsettled: vout_v")])
+def test_line_unsettled_window_fails(change, says, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_table(tmp_path, "line", ramp_record("line_up.dat", change), monkeypatch, capsys)
     assert code == 1
     assert says in printed
     assert not values
 
 
-def test_line_without_high_level_fails(tmp_path, monkeypatch, capsys):
-    code, values, printed = run_line(tmp_path, "reg_known.dat", "reg_known.dat", monkeypatch, capsys)
-    assert code == 0
-    (tmp_path / "line_high.dat").unlink()
-    code, values, printed = post_in(tmp_path, "line", monkeypatch, capsys)
+def no_ramp(table):
+    table["v(envelope)"][:] = 3.0
+
+
+def short_run(table):
+    """Cut the record 0.3 us after the ramp."""
+    keep = table["time"] <= 5 / CARRIER + 0.3e-6
+    for name in table:
+        table[name] = table[name][keep]
+
+
+def without_envelope(table):
+    del table["v(envelope)"]
+
+
+@pytest.mark.parametrize("change, says", [
+    (no_ramp, "holds no ramp"), (short_run, "cannot hold the 0.45 us"), (without_envelope, "missing v(envelope)")])
+def test_line_without_ramp_or_after_window_fails(change, says, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_table(tmp_path, "line", ramp_record("line_up.dat", change), monkeypatch, capsys)
+    assert code == 1
+    assert says in printed
+    assert not values
+
+
+@pytest.mark.parametrize("case", ["reg_garbled.dat", "reg_nan.dat", "reg_known.dat"])
+def test_line_garbled_or_missing_record_fails(case, tmp_path, monkeypatch, capsys):
+    code, values, printed = run_post(tmp_path, "line", case, monkeypatch, capsys)
     assert code == 1
     assert not values
+    (tmp_path / "line.dat").unlink()
+    code, values, printed = post_in(tmp_path, "line", monkeypatch, capsys)
+    assert code == 1
+    assert "no such waveform file" in printed
 
 
 # stress

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stress
+from . import measure, ramp, stress
 from .waveform import WaveformError, average, read_table, window
 
 # Error amplifier integrator, typical values: Thevenin resistance of the divider (17 x 8 / 25 units of 10 kohm),
@@ -26,6 +26,7 @@ VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least onc
 STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
 STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
 STEP_BAND = 25e-3
+LINE_AFTER = 0.45e-6  # the level after the ramp is the mean over the record's last span, as long as reg's window
 
 
 def cpu_seconds(log):
@@ -38,6 +39,9 @@ def cpu_seconds(log):
 REGULATION_COLUMNS = ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)", "i(vpout)",
                       "v(xdut.ca)", "v(xdut.cb)", "v(xdut.ga)", "v(xdut.gb)", "v(xdut.xea.vfb)", "v(xdut.xea.nint)",
                       "v(xdut.vea)", "v(xdut.vbase)"]
+
+
+LINE_COLUMNS = REGULATION_COLUMNS + ["i(vload)", "v(xdut.xsaw.vctl)", "v(envelope)"]
 
 
 def regulation(folder, name="reg.dat"):
@@ -162,15 +166,29 @@ def step(folder):
 
 
 def line(folder):
-    """Change of the settled vout from 3.0 to 3.4 V amplitude, each level from a run that must pass reg's checks."""
+    """Settled vout before and after the amplitude ramp, and its largest excursion from the level before in between.
+
+    The level before is taken from the record's start to the ramp, and the level after over the record's last
+    LINE_AFTER. Both windows must pass reg's checks.
+    """
+    table = read_table(folder / "line.dat", LINE_COLUMNS)
+    time = table["time"]
+    start, stop = ramp.ramp_span(time, table["v(envelope)"])
+    after = time[-1] - LINE_AFTER
+    if after < stop:
+        raise WaveformError(f"the run ends {1e6 * (time[-1] - stop):.3f} us after the ramp, so it cannot hold the "
+                            f"{1e6 * LINE_AFTER:g} us over which the level after is taken")
     levels = {}
-    for amplitude in ("low", "high"):
+    for name, first, last in (("before", time[0], start), ("after", after, time[-1])):
         try:
-            levels[amplitude] = regulation(folder, f"line_{amplitude}.dat")["vout_v"]
+            figures, part = regulation_figures(window(table, first, last))
+            check_regulating(part["v(xdut.vea)"] - part["v(xdut.vbase)"], figures)
         except WaveformError as error:
-            raise WaveformError(f"at the {amplitude} amplitude: {error}") from None
-    return {"dvout_mv": 1e3 * abs(levels["high"] - levels["low"]),
-            "vout_low_v": levels["low"], "vout_high_v": levels["high"]}
+            raise WaveformError(f"{name} the ramp: {error}") from None
+        levels[name] = figures["vout_v"]
+    swing = ramp.excursion(time, table["v(vout)"], levels["before"], start, after)
+    return {"vout_low_v": levels["before"], "vout_high_v": levels["after"],
+            "dvout_mv": 1e3 * abs(levels["after"] - levels["before"]), "excursion_mv": 1e3 * abs(swing)}
 
 
 def device_stress(folder):

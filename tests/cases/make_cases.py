@@ -107,6 +107,50 @@ def regulation():
     regulation_case("reg_drift_down.dat", 2.500, -2.5e-3, 1e-3, pin_power=35e-3)
 
 
+def line_case(name, bump, dip):
+    """A line.dat at 10 mA: 3 carrier periods at 3.0 V, a ramp to 3.4 V over 2 periods, 3 periods more, then the
+    0.45 us over which post takes the level after the ramp.
+
+    vout holds 2.5050 V up to the ramp, moves by bump 1.5 periods into the ramp and by dip at its end (both from
+    2.5050 V, straight lines in between), reaches 2.5065 V at the start of the last 0.45 us and holds it. A ripple
+    of 0.5 mV, at its crest at every rise of ca and so at the bump and the dip, rides on top. The integrator
+    stops drifting 0.5 mV above the mean, vea sits 50 mV above vbase, and the trim walks from 0.48 to 0.44 V during
+    the ramp. i(vpout) = 10 mA + C_OUT dv(vout)/dt.
+    """
+    period = 1 / CARRIER
+    start, stop = 3 * period, 5 * period
+    end = np.ceil((8 * period + 0.45e-6) / period * 296) * period / 296
+    time = np.arange(round(end / period * 296) + 1) * period / 296
+    after = time[-1] - 0.45e-6
+    shape = np.interp(time, [0, start, start + 1.5 * period, stop, after, time[-1]],
+                      [0, 0, bump, dip, 1.5e-3, 1.5e-3])
+    ripple = 0.5e-3 * np.cos(4 * np.pi * CARRIER * time)
+    vout = 2.505 + shape + ripple
+    wave = np.sin(2 * np.pi * CARRIER * time + np.pi / 4)
+    ca, cb = clocks(time)
+    columns = {
+        "time": time, "v(vout)": vout, "v(rfa)": 1.65 + 1.65 * wave, "v(rfb)": 1.65 - 1.65 * wave,
+        "i(vpina)": 40e-3 / 1.65 * wave, "i(vpinb)": -40e-3 / 1.65 * wave,
+        "v(vdd)": np.full_like(time, 1.2), "i(vdd)": np.full_like(time, -0.3e-3),
+        "i(vload)": np.full_like(time, 10e-3), "i(vpout)": 10e-3 + C_OUT * np.gradient(vout, time),
+        "v(xdut.ca)": ca, "v(xdut.cb)": cb,
+        "v(xdut.ga)": gate(time, 0.5e-9, 5e-9), "v(xdut.gb)": gate(time, 0.5 / CARRIER + 0.5e-9, 5e-9),
+        "v(xdut.xea.vfb)": np.full_like(time, 0.8), "v(xdut.xea.nint)": 0.5 + 0.5e-3 / INTEGRATOR_GAIN * time,
+        "v(xdut.vea)": np.full_like(time, 0.15), "v(xdut.vbase)": np.full_like(time, 0.1),
+        "v(xdut.xsaw.vctl)": np.interp(time, [start, stop], [0.48, 0.44]),
+        "v(envelope)": np.interp(time, [start, stop], [3.0, 3.4])}
+    write(name, columns)
+
+
+def line():
+    """line_up: a bump of +8 mV and a dip of -3 mV, so the excursion is 8.5 mV with the ripple's crest.
+    line_down: a bump of -8 mV and a dip of +3 mV, 7.5 mV below (the crest takes 0.5 mV off), against 3.5 mV above.
+    Both settle 1.5 mV above the level before.
+    """
+    line_case("line_up.dat", 8e-3, -3e-3)
+    line_case("line_down.dat", -8e-3, 3e-3)
+
+
 def step_case(name, drift, low, final, tau=1e-6):
     """A step.dat: the load steps from 40 uA to 10 mA from 2.0 to 2.1 us, so its 10 % point lies at 2.01 us.
 
@@ -172,6 +216,7 @@ def garbled():
 
 if __name__ == "__main__":
     regulation()
+    line()
     step()
     stress_case()
     garbled()
