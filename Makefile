@@ -50,11 +50,15 @@ doc/power_stage_layout.png: build/gds/power_stage.gds layout/plot.py
 test: build pytest layout pex logic-cosim logic-flow signoff
 
 # Whole circuit at the typical corner, 3.3 V amplitude and 10 mA
-# A missed row still ends signoff sim with an error, so the demo judges only that the figures were printed.
+# signoff sim also judges rows of other conditions and then ends with an error, so its exit is ignored and
+# ocarect.demo prints only the figures and the rows that apply here. It fails on a missing figure or such a row missed.
+DEMO_AT := amp=3.3 iload=10e-3
 demo: setup layout pex logic-cosim
 	@mkdir -p build
-	-signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) --at amp=3.3 --at iload=10e-3 --samples 0 --out build/demo | tee build/demo.log
-	@for figure in vout_v eff_pct pctrl_uw; do grep -q "$$figure" build/demo.log || { echo "demo: no $$figure in the output"; exit 1; }; done
+	@echo "demo: reg at $(CORNER), $(DEMO_AT), about two minutes; signoff sim writes build/demo.log"
+	@signoff sim signoff/ocarectifier.toml reg --corner $(CORNER) $(addprefix --at ,$(DEMO_AT)) --samples 0 --out build/demo > build/demo.log 2>&1 || true
+	@PYTHONPATH=python $(PYTHON) -m ocarect.demo signoff/ocarectifier.toml reg build/demo.log --corner $(CORNER) \
+		$(addprefix --at ,$(DEMO_AT)) --figure vout_v --figure eff_pct --figure pctrl_uw
 
 # Regenerate the synthetic waveforms of tests/cases
 cases:

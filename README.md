@@ -84,6 +84,12 @@ failed, and at ss_cold, 3.4 V, 10 mA, sample 1, where 10 mA is served by skippin
 planted faults are all caught: the integrator capacitor at a tenth brings the loop margin at 40 uA down to 19.3 to
 24.3 deg.
 
+Since that run, `line` ramps the amplitude from 3.0 to 3.4 V within one record, where it compared two runs before.
+Run with `signoff sim`, it gave 2.60 mV at tt and 2.88 mV at ss_cold, with VOUT moving at most 6.5 mV during the
+ramp (Design notes, Line regulation). The balanced level of the level search's operating point has a row of
+its own over 30 mismatch samples a corner: its mean plus and minus 3 sigma lies within 2.4809 to 2.5344 V, and at
+ss_cold one sample found no operating point, which stands open in `signoff/pending`.
+
 The project's own rows on the blocks hold as well, the sawtooth's trim settling included (at most 28
 half-cycles, at ff_hot with the 17.4 ns window, against 30). The rectifier's own loss at 40 uA is 0.74 to 1.15 mW
 (limit 1.5 mW). With both PFETs off, the drawn power stage passes 0.004 to 0.89 uA into VOUT at 3.4 V (limit
@@ -114,7 +120,7 @@ benches at every corner and holds each figure to the specification. Only a run w
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
 open items in `signoff/pending`.
 
-    make demo     # the whole circuit at the typical corner, 3.3 V amplitude and 10 mA: VOUT, efficiency, control power
+    make demo     # the whole circuit at the typical corner, 3.3 V amplitude and 10 mA: its figures and the rows that apply there
     make test     # build, pytest, the power stage layout and its extraction, the logic's flow, then signoff run on every configuration
     make logic-sim logic-flow   # the control logic's Icarus benches, and the stock OpenROAD flow
     make curves   # datasheet curves over load and amplitude at tt, outside CI; see doc/design_notes.md, Datasheet curves

@@ -567,8 +567,8 @@ periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of
 stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
 vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
 10 mA in 100 ns and runs to 1.9 us. It takes its band about the level of the 0.5 us before the step and fails if
-VOUT is not back within 25 mV of it at the end. `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at
-3.4 V, each from its own level, and both must pass `reg`'s settling checks. `stress` runs 0.45 us and keeps every
+VOUT is not back within 25 mV of it at the end. `line` holds 3.0 V, ramps the amplitude to 3.4 V in 1 us and holds it (see Line
+regulation below). `stress` runs 0.45 us and keeps every
 node of the last two carrier periods. Output power is taken from the current out of the vout pin, so the energy
 that the 1 uF capacitor takes or gives in the window is counted.
 
@@ -597,6 +597,47 @@ that the 1 uF capacitor takes or gives in the window is counted.
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
   voltage. Those figures also left out the output capacitor and included the selectors' loss (`stage_off`).
+
+### Line regulation
+
+`line` runs once at 10 mA. The carrier is a B source between sa and sb whose amplitude follows a PWL node
+(`envelope`): 3.0 V from the start, a ramp from 0.65 us to 1.65 us, and 3.4 V after it. The source keeps the bench's
+2 ohm and tank, and the run starts from the level search at 3.0 V. The post finds the ramp in the saved envelope.
+The level before is taken from 0.2 us to the start of the ramp, which is `reg`'s window, and the level after over
+the record's last 0.45 us. Both windows must pass `reg`'s checks. `excursion_mv` is the largest distance of VOUT
+from the level before, between the start of the ramp and the window after.
+
+The ramp raises the charge of every packet, and vea must fall by about 57 mV at tt (from 0.184 to 0.127 V). The
+proportional path takes it down at once, for an error of about 6 mV at VOUT, and the integral path then removes
+that error with the integral zero's time constant of about 6 us. The trim follows the window from 13.8 to 17.5 ns
+during the ramp (vctl falls from 0.484 to 0.437 V at tt) and has settled by 1.7 us, so it is the output that sets
+the length of the run. The window after first passes the 3 mV test against `vout_settle_v` when it ends at
+7.65 us at tt and at 3.65 us at ss_cold (windows checked every 0.25 us), so the run stops at 8.15 us.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| level before, 0.2 to 0.65 us (V) | 2.5057 | 2.5053 |
+| largest excursion (mV), and when | +6.46 at 2.74 us | +6.09 at 1.82 us |
+| level after, 7.70 to 8.15 us (V) | 2.5083 | 2.5081 |
+| vout_v less vout_settle_v in that window (mV) | +2.63 | +1.78 |
+| dvout_mv | 2.60 | 2.88 |
+| level after, 9.20 to 9.65 us (V), and dvout_mv | 2.5076, 1.93 | 2.5078, 2.51 |
+| half-cycles that conduct in a window after the ramp | 11 to 12 of 12 | 5 to 8 of 12 |
+| transient CPU for 9.65 us (s) | 1405 | 1148 |
+
+These figures come from `signoff sim signoff/ocarectifier.toml line --corner CORNER --samples 0` on the deck with
+its run taken on to 9.65 us (commit 4c666c1 and the work tree's deck), the schematics of the blocks with the
+extracted power stage. The 8.15 us figures are the post's on the first 8.15 us of those records. The level after
+is still 2 to 3 mV above the level at which the integrator stops (`vout_settle_v`, 2.5056 V at tt and 2.5063 V at
+ss_cold), so `dvout_mv` reads about 2 mV more than the settled change.
+
+- **The first run ended unsettled.** A first tt run of 6.65 us left the window after the ramp 3.53 mV above
+  `vout_settle_v`, against the 3 mV of the settling test. Cause: the proportional error that the ramp leaves (6 mV
+  at 2.9 us) decays with the integral zero, at about 0.9 mV a microsecond. Fix: the run goes on to 8.15 us.
+- **The windows carry more current than the load.** Before the ramp the vout pin carries 11.1 to 11.3 mA at
+  10 mA (tt and ss_cold), because the level search starts vea at its fitted value. At ss_cold after the ramp, where
+  about half of the half-cycles are skipped, the mean over one window moves between 6.6 and 11.6 mA, in steps of
+  about 1.65 mA for one packet more or less.
 
 ### Level under mismatch
 
@@ -729,6 +770,8 @@ take a quarter of either. The kit cells held 94 of the 273 instances with the ha
 
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
 Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
+`line` has since become one run of 8.15 us with the amplitude ramp, about 970 to 1190 s of transient CPU a corner
+at the 119 to 146 s a microsecond of its first runs (see Line regulation).
 
 From the `.ci/run` of commit a3c0fea in a clean clone (ngspice's transient analysis time, one thread each, runs
 in parallel on 8 cores, 1147 s of wall time for the whole CI run; whole-circuit runs on the extracted power stage):
