@@ -1,37 +1,32 @@
-ocarectifier line regulation, settled levels at 3.0 and 3.4 V amplitude and 10 mA
+ocarectifier line regulation, amplitude ramped from 3.0 to 3.4 V at 10 mA
 .include rectifier.inc
-.param amp=3.0 iload=10m
+.param amp=3.0 amp_high=3.4 iload=10m
 .param carrier=13.56meg
-* Expected vea at 10 mA for each amplitude, the fit of reg
-.param vea_fit={0.146 + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
+.param ramp_start=0.65u ramp_time=1u
+* Expected vea at 10 mA and the starting amplitude, the fit of reg
+.param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
 .csparam iload_now={iload}
-.csparam vea_low={vea_fit + 0.095*0.3}
-.csparam vea_high={vea_fit - 0.095*0.1}
+.csparam vea_heavy={vea_heavy}
 
-vsrc sa sb sin(0 {amp} {carrier})
+* Carrier held at amp, ramped to amp_high and held there
+venvelope envelope 0 pwl(0 {amp} {ramp_start} {amp} {ramp_start + ramp_time} {amp_high})
+bsrc sa sb v=v(envelope)*sin(6.283185307*carrier*time)
 iload load 0 {iload}
 
 .save v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb) v(xdut.ga)
-+ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
++ v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase) v(xdut.xsaw.vctl) v(envelope)
 .control
+.include level.inc
+
+* Run to 8.15 us. The error that the ramp leaves decays with the integral zero (about 6 us), and at tt the window
+* after the ramp passes the 3 mV settling test only from 7.65 us on.
+tran 1n 8.15u 0.2u 0.1n
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-
-* Each amplitude from its own level
-let vea_heavy = vea_low
-alterparam amp = 3.0
-.include level.inc
-tran 1n 0.65u 0.2u 0.1n
-wrdata line_low.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
-+ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
-
-let vea_heavy = vea_high
-alterparam amp = 3.4
-.include level.inc
-tran 1n 0.65u 0.2u 0.1n
-wrdata line_high.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
-+ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase)
+wrdata line.dat v(vout) v(rfa) v(rfb) i(vpina) i(vpinb) v(vdd) i(vdd) i(vload) i(vpout) v(xdut.ca) v(xdut.cb)
++ v(xdut.ga) v(xdut.gb) v(xdut.xea.vfb) v(xdut.xea.nint) v(xdut.vea) v(xdut.vbase) v(xdut.xsaw.vctl) v(envelope)
 rusage totiter traniter trantime
 .endc
 .end
