@@ -85,8 +85,8 @@ planted faults are all caught: the integrator capacitor at a tenth brings the lo
 24.3 deg.
 
 Since that run, `line` ramps the amplitude from 3.0 to 3.4 V within one record, where it compared two runs before.
-Run with `signoff sim`, it gave 2.60 mV at tt and 2.88 mV at ss_cold, with VOUT moving at most 6.5 mV during the
-ramp (Design notes, Line regulation). The balanced level of the level search's operating point has a row of
+Run with `signoff sim`, it gave 2.60 mV at tt, 2.88 mV at ss_cold and 0.73 mV at ff_hot, with VOUT moving at most
+6.5 mV during the ramp (Design notes, Line regulation). The balanced level of the level search's operating point has a row of
 its own over 30 mismatch samples a corner: its mean plus and minus 3 sigma lies within 2.4809 to 2.5344 V, and at
 ss_cold one sample found no operating point, which stands open in `signoff/pending`.
 

@@ -107,7 +107,8 @@ the row asks for samples. The view tells what was simulated:
 | Undershoot, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V | at most 120 mV | 3.6 | 6.1 and 4.0 | 7.3 | extracted power stage |
 | Time to stay within 25 mV after the step | at most 10 us | 0 | 0 | 0 | extracted power stage |
 | Efficiency at 3.3 V and 10 mA, control supply counted | at least 70 % (80 % stretch) | 80.8 | 82.4 | 82.4 | extracted power stage |
-| Output change from 3.0 to 3.4 V at 10 mA | at most 40 mV | 0.44 | 0.69 | 0.69 | extracted power stage |
+| Output change as the amplitude ramps from 3.0 to 3.4 V in 1 us at 10 mA (runs of `signoff sim` at commit 6a81a2f, design notes, Line regulation) | at most 40 mV | 0.73 | 2.60 | 2.88 | extracted power stage |
+| Largest excursion of the output during that ramp (same runs) | | 5.64 | 6.46 | 6.46 | extracted power stage |
 | Control power, gate drive excluded, tt | at most 500 uW | 259 | 259 to 286 | 286 | extracted power stage |
 | Largest voltage across any device terminal pair, 3.4 V | at most 3.6 V | 3.47 | 3.47 and 3.50 | 3.52 | extracted power stage |
 | Rectifier loss at 40 uA | at most 1.5 mW | 0.74 | 0.75 and 0.92 | 1.15 | extracted power stage |

@@ -612,30 +612,32 @@ proportional path takes it down at once, for an error of about 6 mV at VOUT, and
 that error with the integral zero's time constant of about 6 us. The trim follows the window from 13.8 to 17.5 ns
 during the ramp (vctl falls from 0.484 to 0.437 V at tt) and has settled by 1.7 us, so it is the output that sets
 the length of the run. The window after first passes the 3 mV test against `vout_settle_v` when it ends at
-7.65 us at tt and at 3.65 us at ss_cold (windows checked every 0.25 us), so the run stops at 8.15 us.
+7.65 us at tt, 3.65 us at ss_cold and 6.65 us at ff_hot, so the run stops at 8.15 us.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| level before, 0.2 to 0.65 us (V) | 2.5057 | 2.5053 |
-| largest excursion (mV), and when | +6.46 at 2.74 us | +6.09 at 1.82 us |
-| level after, 7.70 to 8.15 us (V) | 2.5083 | 2.5081 |
-| vout_v less vout_settle_v in that window (mV) | +2.63 | +1.78 |
-| dvout_mv | 2.60 | 2.88 |
-| level after, 9.20 to 9.65 us (V), and dvout_mv | 2.5076, 1.93 | 2.5078, 2.51 |
-| half-cycles that conduct in a window after the ramp | 11 to 12 of 12 | 5 to 8 of 12 |
-| transient CPU for 9.65 us (s) | 1405 | 1148 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level before, 0.2 to 0.65 us (V) | 2.5057 | 2.5053 | 2.5077 |
+| largest excursion (mV), and when | +6.46 at 2.74 us | +6.09 at 1.82 us | +5.64 at 2.45 us |
+| level after, 7.70 to 8.15 us (V) | 2.5083 | 2.5081 | 2.5084 |
+| vout_v less vout_settle_v in that window (mV) | +2.63 | +1.78 | +1.43 |
+| dvout_mv | 2.60 | 2.88 | 0.73 |
+| window after first passing the settling test, ends at (us) | 7.65 | 3.65 | 6.65 |
+| level after, 9.20 to 9.65 us (V), and dvout_mv | 2.5076, 1.93 | 2.5078, 2.51 | not run |
+| half-cycles that conduct in a window after the ramp | 11 to 12 of 12 | 5 to 8 of 12 | 11 to 12 of 12 |
+| transient CPU (s), and carrier time (us) | 1405, 9.65 | 1148, 9.65 | 1238, 8.15 |
 
-These figures come from `signoff sim signoff/ocarectifier.toml line --corner CORNER --samples 0` on the deck with
-its run taken on to 9.65 us (commit 4c666c1 and the work tree's deck), the schematics of the blocks with the
-extracted power stage. The 8.15 us figures are the post's on the first 8.15 us of those records. The level after
-is still 2 to 3 mV above the level at which the integrator stops (`vout_settle_v`, 2.5056 V at tt and 2.5063 V at
-ss_cold), so `dvout_mv` reads about 2 mV more than the settled change.
+These figures come from `signoff sim signoff/ocarectifier.toml line --corner CORNER --samples 0` on the deck of
+commit 6a81a2f, the schematics of the blocks with the extracted power stage. The tt and ss_cold runs were taken on
+to 9.65 us, and their 8.15 us figures are the post's on the first 8.15 us of those records. The ff_hot run is the deck
+as it stands, of 8.15 us. Windows were checked every 0.25 us. At every corner the level after is still 1.4 to
+2.6 mV above the level at which the integrator stops (`vout_settle_v`), so `dvout_mv` reads that much more than
+the settled change.
 
 - **The first run ended unsettled.** A first tt run of 6.65 us left the window after the ramp 3.53 mV above
   `vout_settle_v`, against the 3 mV of the settling test. Cause: the proportional error that the ramp leaves (6 mV
   at 2.9 us) decays with the integral zero, at about 0.9 mV a microsecond. Fix: the run goes on to 8.15 us.
-- **The windows carry more current than the load.** Before the ramp the vout pin carries 11.1 to 11.3 mA at
-  10 mA (tt and ss_cold), because the level search starts vea at its fitted value. At ss_cold after the ramp, where
+- **The windows carry more current than the load.** Before the ramp the vout pin carries 11.1 to 11.4 mA at
+  10 mA at every corner, because the level search starts vea at its fitted value. At ss_cold after the ramp, where
   about half of the half-cycles are skipped, the mean over one window moves between 6.6 and 11.6 mA, in steps of
   about 1.65 mA for one packet more or less.
 
@@ -770,8 +772,8 @@ take a quarter of either. The kit cells held 94 of the 273 instances with the ha
 
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
 Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
-`line` has since become one run of 8.15 us with the amplitude ramp, about 970 to 1190 s of transient CPU a corner
-at the 119 to 146 s a microsecond of its first runs (see Line regulation).
+`line` has since become one run of 8.15 us with the amplitude ramp, about 970 to 1240 s of transient CPU a corner
+at the 119 to 152 s a microsecond of its first runs (see Line regulation).
 
 From the `.ci/run` of commit a3c0fea in a clean clone (ngspice's transient analysis time, one thread each, runs
 in parallel on 8 cores, 1147 s of wall time for the whole CI run; whole-circuit runs on the extracted power stage):
