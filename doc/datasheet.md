@@ -107,7 +107,8 @@ the row asks for samples. The view tells what was simulated:
 | Undershoot, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V | at most 120 mV | 3.6 | 6.1 and 4.0 | 7.3 | extracted power stage |
 | Time to stay within 25 mV after the step | at most 10 us | 0 | 0 | 0 | extracted power stage |
 | Efficiency at 3.3 V and 10 mA, control supply counted | at least 70 % (80 % stretch) | 80.8 | 82.4 | 82.4 | extracted power stage |
-| Output change from 3.0 to 3.4 V at 10 mA | at most 40 mV | 0.44 | 0.69 | 0.69 | extracted power stage |
+| Output change as the amplitude ramps from 3.0 to 3.4 V in 1 us at 10 mA (runs of `signoff sim` at commit 6a81a2f, design notes, Line regulation) | at most 40 mV | 0.73 | 2.60 | 2.88 | extracted power stage |
+| Largest excursion of the output during that ramp (same runs) | | 5.64 | 6.46 | 6.46 | extracted power stage |
 | Control power, gate drive excluded, tt | at most 500 uW | 259 | 259 to 286 | 286 | extracted power stage |
 | Largest voltage across any device terminal pair, 3.4 V | at most 3.6 V | 3.47 | 3.47 and 3.50 | 3.52 | extracted power stage |
 | Rectifier loss at 40 uA | at most 1.5 mW | 0.74 | 0.75 and 0.92 | 1.15 | extracted power stage |
@@ -126,6 +127,23 @@ The control supply draws about 234 uA at tt (281 uW at 1.2 V, 3.3 V amplitude an
 hold-off register and the skip counters run in Verilator in these simulations, so their power is not counted. The
 stock flow's power report gives 8.6 uW for the whole logic at its slow corner, with its default switching
 activities.
+
+### Output level under mismatch
+
+The untrimmed output level is set by the error amplifier's offset and the divider's ratio, so its spread is
+taken where nothing else moves it: at the operating point of the level search, where a bench servo holds VOUT at
+the error amplifier's balance. The table gives that balanced level over 30 mismatch samples at each corner
+(`signoff sim signoff/ocarectifier.toml level_op --samples 30` at commit 6096faf, the schematics of the blocks
+with the extracted power stage). Without mismatch the balanced level at tt is 2.5054 V, and `reg` regulates at
+2.5056 to 2.5065 V there (rows above), so the loop itself adds about 1 mV.
+
+| Corner | Samples | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
+|---|---|---|---|---|---|
+| tt | 30 | 2.5068 | 8.4 | 2.4816 | 2.5319 |
+| ss_cold | 29 of 30 | 2.5064 | 8.5 | 2.4809 | 2.5319 |
+| ff_hot | 30 | 2.5087 | 8.6 | 2.4831 | 2.5344 |
+
+At ss_cold, sample 28 found no operating point (signoff/pending, level_mismatch), so its level is not counted.
 
 ## Devices and domains
 

@@ -588,7 +588,8 @@ delivered current. In the first runs at tt, 3.0 V, and ff_hot, 3.4 V (commit e92
 run each), the window lost 1.32 and 1.88 mW, the static part 0.86 and 1.14 mW, and the scaled loss was 0.87 and
 1.17 mW, against 1.5 mW.
 
-`step`, `release`, `line` and `stress` are described with their figures below. Output power is taken from the
+`line` holds 3.0 V, ramps the amplitude to 3.4 V in 1 us and holds it (see Line regulation below). `step`,
+`release` and `stress` are described with their figures below. Output power is taken from the
 current out of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window is counted.
 
 - **A 40 uA window held no packet** (CI run of commit d4c8f0d). vea started at vbase, 12 to 23 mV below the skip
@@ -606,8 +607,10 @@ current out of the vout pin, so the energy that the 1 uF capacitor takes or give
   steps at ss_cold, 3.4 V, 10 mA, with a settled trim), so the test takes the movement between the window's ends.
 - **The level search's operating point failed at ss_cold, 3.0 V, 40 uA, mismatch sample 2** (CI run of commit
   7d99d77). gmin and source stepping failed, and the transient fallback stopped on a singular matrix at the logic's
-  output bridge. The same deck converged when the `alterparam` and `reset` before the operating point were left
-  out, and with the seed above. The seed is kept, since the search must be repeatable within one deck.
+  output bridge. The `reset` before the operating point brought back the configuration's KLU after the search had
+  chosen Sparse, so the operating point ran on KLU, which fails at -40 C (see `level_op` below, where this was
+  found). The same deck converged without the `reset`, and with the seed above. Sparse is now chosen after the
+  `reset`, and the seed is kept.
 
 - **A start with vea and the integrator forced by initial conditions kicked vea.** The previous benches started
   from `.ic` on vout, vea and the integrator node. The OTA's inner nodes were then not consistent with vea, and at
@@ -634,6 +637,85 @@ current out of the vout pin, so the energy that the 1 uF capacitor takes or give
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
   voltage. Those figures also left out the output capacitor and included the selectors' loss (`stage_off`).
+
+### Line regulation
+
+`line` runs once at 10 mA. The carrier is a B source between sa and sb whose amplitude follows a PWL node
+(`envelope`): 3.0 V from the start, a ramp from 0.65 us to 1.65 us, and 3.4 V after it. The source keeps the bench's
+2 ohm and tank, and the run starts from the level search at 3.0 V. The post finds the ramp in the saved envelope.
+The level before is taken from 0.2 us to the start of the ramp, which is `reg`'s window, and the level after over
+the record's last 0.45 us. Both windows must pass `reg`'s checks. `excursion_mv` is the largest distance of VOUT
+from the level before, between the start of the ramp and the window after.
+
+The ramp raises the charge of every packet, and vea must fall by about 57 mV at tt (from 0.184 to 0.127 V). The
+proportional path takes it down at once, for an error of about 6 mV at VOUT, and the integral path then removes
+that error with the integral zero's time constant of about 6 us. The trim follows the window from 13.8 to 17.5 ns
+during the ramp (vctl falls from 0.484 to 0.437 V at tt) and has settled by 1.7 us, so it is the output that sets
+the length of the run. The window after first passes the 3 mV test against `vout_settle_v` when it ends at
+7.65 us at tt, 3.65 us at ss_cold and 6.65 us at ff_hot, so the run stops at 8.15 us.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level before, 0.2 to 0.65 us (V) | 2.5057 | 2.5053 | 2.5077 |
+| largest excursion (mV), and when | +6.46 at 2.74 us | +6.09 at 1.82 us | +5.64 at 2.45 us |
+| level after, 7.70 to 8.15 us (V) | 2.5083 | 2.5081 | 2.5084 |
+| vout_v less vout_settle_v in that window (mV) | +2.63 | +1.78 | +1.43 |
+| dvout_mv | 2.60 | 2.88 | 0.73 |
+| window after first passing the settling test, ends at (us) | 7.65 | 3.65 | 6.65 |
+| level after, 9.20 to 9.65 us (V), and dvout_mv | 2.5076, 1.93 | 2.5078, 2.51 | not run |
+| half-cycles that conduct in a window after the ramp | 11 to 12 of 12 | 5 to 8 of 12 | 11 to 12 of 12 |
+| transient CPU (s), and carrier time (us) | 1405, 9.65 | 1148, 9.65 | 1238, 8.15 |
+
+These figures come from `signoff sim signoff/ocarectifier.toml line --corner CORNER --samples 0` on the deck of
+commit 6a81a2f, the schematics of the blocks with the extracted power stage. The tt and ss_cold runs were taken on
+to 9.65 us, and their 8.15 us figures are the post's on the first 8.15 us of those records. The ff_hot run is the deck
+as it stands, of 8.15 us. Windows were checked every 0.25 us. At every corner the level after is still 1.4 to
+2.6 mV above the level at which the integrator stops (`vout_settle_v`), so `dvout_mv` reads that much more than
+the settled change.
+
+- **The first run ended unsettled.** A first tt run of 6.65 us left the window after the ramp 3.53 mV above
+  `vout_settle_v`, against the 3 mV of the settling test. Cause: the proportional error that the ramp leaves (6 mV
+  at 2.9 us) decays with the integral zero, at about 0.9 mV a microsecond. Fix: the run goes on to 8.15 us.
+- **The windows carry more current than the load.** Before the ramp the vout pin carries 11.1 to 11.4 mA at
+  10 mA at every corner, because the level search starts vea at its fitted value. At ss_cold after the ramp, where
+  about half of the half-cycles are skipped, the mean over one window moves between 6.6 and 11.6 mA, in steps of
+  about 1.65 mA for one packet more or less.
+
+### Level under mismatch
+
+`level_op` (benches/level_op.sp) runs the level search's operating point and nothing else. The deck is the whole
+circuit in its bench surroundings with the servo of benches/rectifier.inc, at 3.0 V and 40 uA, and it prints
+`vout_v`, the VOUT at which the error amplifier balances. A sample takes about 2 s, so the row `level_mismatch`
+judges 30 samples at each corner, with the mean plus and minus 3 sigma held to 2.425 to 2.575 V. In the operating
+point the carrier stands at zero, so the level does not depend on the amplitude, and the load only moves vea by
+the servo's 1 ohm.
+
+| Corner | Samples with a value | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) | Lowest, highest (V) | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 2.50675 | 8.40 | 2.4816 | 2.5319 | 2.4857, 2.5234 | 67 |
+| ss_cold | 29 | 2.50638 | 8.50 | 2.4809 | 2.5319 | 2.4855, 2.5233 | 69 |
+| ff_hot | 30 | 2.50874 | 8.55 | 2.4831 | 2.5344 | 2.4873, 2.5250 | 68 |
+
+The figures come from `signoff sim signoff/ocarectifier.toml level_op --corner CORNER --samples 30 -j 1` at commit
+6096faf, the schematics of the blocks with the extracted power stage. The wall time is that of the whole
+`signoff sim`, one sample at a time.
+
+- **The level search's reset brings back KLU.** benches/level.inc sets `option sparse` and then runs `alterparam`
+  and `reset`. The reset reloads the circuit with the configuration's options, so its operating point runs on KLU
+  ("Using KLU as Direct Linear Solver" in every run.log). A first `level_op` with that sequence reproduced the CI
+  failure at ss_cold, sample 2: gmin and source stepping failed, and the transient fallback stopped with
+  "singular matrix: check node a.xdut.abridge_out#branch_1_0" and "Transient op failed, timestep too small". At tt
+  samples 4, 9, 17 and 26 needed the fallback. On Sparse, without the reset, ss_cold sample 2 converges by
+  dynamic gmin stepping (2.5111 V). Fix: `level_op` sets Sparse and runs no reset. The level search itself still
+  runs on KLU.
+- **The transient fallback is no operating point.** When gmin and source stepping fail, ngspice runs a
+  pseudo-transient from the initial conditions for a fixed 10 us and takes its last point. At tt it gave 2.5093 V
+  for sample 26 (and 2.5084 V for sample 9), where Sparse's direct solution is 2.5049 V (2.5073 V). Fix:
+  `level_op` turns the fallback off (`optran 1 1 1 0 0 0`), so a failed operating point voids the run.
+- **ss_cold, sample 28 has no operating point on Sparse.** Dynamic and true gmin stepping fail, and source stepping
+  stops with the supply at 0.19 V of 1.08 V. 20 and 100 steps of either kind and `itl1=1000` did not help. On KLU
+  the same sample converges by dynamic gmin stepping at 2.50743 V, and Sparse's fallback gave 2.50744 V. The row
+  has 29 values at ss_cold and stays open in signoff/pending.
 
 ## Convergence
 
@@ -730,6 +812,8 @@ take a quarter of either. The kit cells held 94 of the 273 instances with the ha
 
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
 Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
+`line` has since become one run of 8.15 us with the amplitude ramp, about 970 to 1240 s of transient CPU a corner
+at the 119 to 152 s a microsecond of its first runs (see Line regulation).
 
 From the `.ci/run` of commit a3c0fea in a clean clone (ngspice's transient analysis time, one thread each, runs
 in parallel on 8 cores, 1147 s of wall time for the whole CI run; whole-circuit runs on the extracted power stage):
