@@ -34,14 +34,10 @@ clight light 0 10f
 * first run of a 10 mA start corrects vea with the current's slope against vea's start value where the conduction
 * angle carries 10 mA (tt, 3.3 V), and from VOUT's offset where skipped half-cycles do (ss_cold above 3.15 V).
 .csparam skip_offset={vdd < 1.14 ? 14.4e-3 : (vdd < 1.26 ? 12.8e-3 : 22.9e-3)}
-.csparam burst_margin=4e-3
+.csparam burst_margin=8e-3
 .csparam first_margin=25e-3
 .csparam vea_slope=0.13
 .csparam skip_served={vdd < 1.14 && amp > 3.15 ? 1 : 0}
 
 * Start the slow states that the servo does not set: the ramp trim and the vmax rail
 .ic v(xdut.xsaw.vctl)={vctl_start} v(xdut.vmax)={amp-0.13}
-
-* Seed the level search's operating point near its answer. Without a seed, gmin and source stepping failed at
-* ss_cold, 3.0 V and 40 uA for mismatch sample 2, and the transient fallback stopped on a singular matrix.
-.nodeset v(vout)=2.5 v(xdut.vmax)={amp-0.13} v(xdut.vea)=0.1
