@@ -133,17 +133,15 @@ activities.
 The untrimmed output level is set by the error amplifier's offset and the divider's ratio, so its spread is
 taken where nothing else moves it: at the operating point of the level search, where a bench servo holds VOUT at
 the error amplifier's balance. The table gives that balanced level over 30 mismatch samples at each corner
-(`signoff sim signoff/ocarectifier.toml level_op --samples 30` at commit 6096faf, the schematics of the blocks
+(`signoff sim signoff/ocarectifier.toml level_op --samples 30` at commit 8e4b420, the schematics of the blocks
 with the extracted power stage). Without mismatch the balanced level at tt is 2.5054 V, and `reg` regulates at
 2.5056 to 2.5065 V there (rows above), so the loop itself adds about 1 mV.
 
 | Corner | Samples | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|
 | tt | 30 | 2.5068 | 8.4 | 2.4816 | 2.5319 |
-| ss_cold | 29 of 30 | 2.5064 | 8.5 | 2.4809 | 2.5319 |
+| ss_cold | 30 | 2.5064 | 8.4 | 2.4814 | 2.5315 |
 | ff_hot | 30 | 2.5087 | 8.6 | 2.4831 | 2.5344 |
-
-At ss_cold, sample 28 found no operating point (signoff/pending, level_mismatch), so its level is not counted.
 
 ## Devices and domains
 

@@ -553,8 +553,7 @@ inner nodes, the integrator capacitor, vfb) starts consistent. Only the ramp tri
 rail (0.13 V below the amplitude) are set by initial conditions, and the tank's inductor is preset to its
 steady-state current at t = 0.
 
-- The level search runs with voff = 2.3 V and prints `level_v`. Its operating point is seeded with VOUT at 2.5 V,
-  vmax at 0.13 V below the amplitude and vea at 0.1 V (see the failures below).
+- The level search runs with voff = 2.3 V on Sparse and prints `level_v`.
 - At 40 uA the transient starts at the level with vea 8 mV above the skip threshold, which lies 12.8 (tt), 14.4
   (ss_cold) and 22.9 mV (ff_hot) above vbase (`skip_threshold`). vea settles 10 to 13 mV above its start value
   within the first carrier period, so the run opens on a burst of packets that raises VOUT until the
@@ -609,8 +608,7 @@ current out of the vout pin, so the energy that the 1 uF capacitor takes or give
   7d99d77). gmin and source stepping failed, and the transient fallback stopped on a singular matrix at the logic's
   output bridge. The `reset` before the operating point brought back the configuration's KLU after the search had
   chosen Sparse, so the operating point ran on KLU, which fails at -40 C (see `level_op` below, where this was
-  found). The same deck converged without the `reset`, and with the seed above. Sparse is now chosen after the
-  `reset`, and the seed is kept.
+  found). The same deck converged without the `reset`. Sparse is now chosen after the `reset`.
 
 - **A start with vea and the integrator forced by initial conditions kicked vea.** The previous benches started
   from `.ic` on vout, vea and the integrator node. The OTA's inner nodes were then not consistent with vea, and at
@@ -690,15 +688,14 @@ judges 30 samples at each corner, with the mean plus and minus 3 sigma held to 2
 point the carrier stands at zero, so the level does not depend on the amplitude, and the load only moves vea by
 the servo's 1 ohm.
 
-| Corner | Samples with a value | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) | Lowest, highest (V) | Wall time (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 30 | 2.50675 | 8.40 | 2.4816 | 2.5319 | 2.4857, 2.5234 | 67 |
-| ss_cold | 29 | 2.50638 | 8.50 | 2.4809 | 2.5319 | 2.4855, 2.5233 | 69 |
-| ff_hot | 30 | 2.50874 | 8.55 | 2.4831 | 2.5344 | 2.4873, 2.5250 | 68 |
+| Corner | Samples with a value | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) | Lowest, highest (V) |
+|---|---|---|---|---|---|---|
+| tt | 30 | 2.50675 | 8.40 | 2.4816 | 2.5319 | 2.4857, 2.5234 |
+| ss_cold | 30 | 2.50641 | 8.35 | 2.4814 | 2.5315 | 2.4855, 2.5233 |
+| ff_hot | 30 | 2.50874 | 8.55 | 2.4831 | 2.5344 | 2.4873, 2.5250 |
 
-The figures come from `signoff sim signoff/ocarectifier.toml level_op --corner CORNER --samples 30 -j 1` at commit
-6096faf, the schematics of the blocks with the extracted power stage. The wall time is that of the whole
-`signoff sim`, one sample at a time.
+The figures come from `signoff sim signoff/ocarectifier.toml level_op --corner CORNER --samples 30` at commit
+8e4b420, the schematics of the blocks with the extracted power stage. A sample takes about 2 s.
 
 - **The level search's reset brings back KLU.** benches/level.inc sets `option sparse` and then runs `alterparam`
   and `reset`. The reset reloads the circuit with the configuration's options, so its operating point runs on KLU
@@ -706,16 +703,18 @@ The figures come from `signoff sim signoff/ocarectifier.toml level_op --corner C
   failure at ss_cold, sample 2: gmin and source stepping failed, and the transient fallback stopped with
   "singular matrix: check node a.xdut.abridge_out#branch_1_0" and "Transient op failed, timestep too small". At tt
   samples 4, 9, 17 and 26 needed the fallback. On Sparse, without the reset, ss_cold sample 2 converges by
-  dynamic gmin stepping (2.5111 V). Fix: `level_op` sets Sparse and runs no reset. The level search itself still
-  runs on KLU.
+  dynamic gmin stepping (2.5111 V). Fix: `level_op` sets Sparse and runs no reset, and the level search sets
+  Sparse after its reset.
 - **The transient fallback is no operating point.** When gmin and source stepping fail, ngspice runs a
   pseudo-transient from the initial conditions for a fixed 10 us and takes its last point. At tt it gave 2.5093 V
   for sample 26 (and 2.5084 V for sample 9), where Sparse's direct solution is 2.5049 V (2.5073 V). Fix:
   `level_op` turns the fallback off (`optran 1 1 1 0 0 0`), so a failed operating point voids the run.
-- **ss_cold, sample 28 has no operating point on Sparse.** Dynamic and true gmin stepping fail, and source stepping
-  stops with the supply at 0.19 V of 1.08 V. 20 and 100 steps of either kind and `itl1=1000` did not help. On KLU
-  the same sample converges by dynamic gmin stepping at 2.50743 V, and Sparse's fallback gave 2.50744 V. The row
-  has 29 values at ss_cold and stays open in signoff/pending.
+- **ss_cold, sample 28 had no operating point on Sparse** in the first runs (commit 6096faf). Dynamic and true gmin
+  stepping failed, and source stepping stopped with the supply at 0.19 V of 1.08 V. 20 and 100 steps of either
+  kind and `itl1=1000` did not help. With the bench changes of the next commits (the start values that the level
+  search's deck defines) the same sample converged, and all 90 samples did.
+- **A seed made it worse.** `.nodeset` on VOUT, vmax and vea, tried for the CI failure above, left 5 of 30 ss_cold
+  samples without an operating point, and was dropped.
 
 ## Convergence
 
