@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in the plan worked concrete
 cases through it by hand and reported only faults that they could show. A second reading of the revised plan
 found R9 and no serious fault. The first circuit was then reviewed by running it (R10 to R17), a second
-reading of the plan gave three more cases (R18 to R20), and the repairs brought two more (R21, R22). The table
+reading of the plan gave three more cases (R18 to R20), and the repairs brought two more (R21, R22). A review of
+the whole-circuit runs found that they read the loop's DC balance whether or not the loop could hold it (R23 to
+R28). The table
 keeps each finding, the fix that the plan now carries, and the bench or test that covers it. A cover marked *not built yet* is listed in ``signoff/pending``.
 
 .. list-table::
@@ -179,3 +181,43 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
      - 54 fF of cap_cmim on a_shift and b_shift holds them near ground through the flip (3.45 V at tt, 3.51 V at
        ff_hot, 3.55 V at ss_cold, 3.4 V and 10 mA).
      - ``stress`` at 3.4 V and both loads, every corner.
+   * - R23
+     - At 40 uA every run started vea at vbase, 12 to 23 mV below the skip threshold, while VOUT sank about
+       0.06 mV/us, so no window held a packet (none of the 30 40 uA runs of CI), the capacitor fed the load, and the
+       skip regime never ran on transistors. The rule that a 40 uA window without a packet fails had been dropped.
+     - serious
+     - A first run at 5 mA, which the smallest packets serve with skipped half-cycles, finds the sample's own
+       threshold, and the run measured starts vea 8 mV above it, so the window opens on a burst of packets that the
+       loop ends. A window at a load below 1 mA fails without packets and half-cycles skipped after them. Its loss
+       is scaled from the burst to the load's packet rate.
+     - ``reg`` at 40 uA prints ``packets`` and ``skipped_after_burst`` at every corner and sample. The synthetic
+       40 uA records without a packet, or without a skip after it, fail (tests/test_measure.py).
+   * - R24
+     - A 10 mA window that cannot carry its load passed: a record delivering 7 mA with vea on its clamp met the
+       drift test. CI's own 10 mA windows at 3.3 V delivered 11.1 to 12.0 mA, so their efficiency was taken off
+       steady state.
+     - serious
+     - ``reg`` prints the mean current out of the vout pin less the load (``excess_ma``) and vea's distance below
+       its clamp (``vea_headroom_mv``). A window more than 1 mA off the load (one packet over the window where
+       half-cycles are skipped) or within 20 mV of the clamp is unsettled. A first run of 0.45 us corrects vea's
+       start from the current, the integrator's move and VOUT's offset.
+     - The synthetic deficit record fails. ``reg`` at 3.0 V and 10 mA prints both figures at every corner and
+       sample.
+   * - R27
+     - Every run started the ramp trim at 0.44 V, where the sawtooth settles at 0.337 V (ff_hot, 17.4 ns window)
+       to 0.536 V (ss_cold, 13.8 ns), so the ff_hot windows were taken while the trim still acquired. Under mismatch
+       the settled trim moves by a further -30 to +45 mV.
+     - serious
+     - The trim starts one step above the corner's fit, and the first run replaces the fit with the sample's own
+       settled value. ``reg`` prints the trim's movement between the window's ends (``vctl_move_mv``) and fails a
+       window that moves more than two of its own steps (``vctl_steps``).
+     - ``reg`` at ff_hot and 3.4 V, every sample. The synthetic walking trim fails.
+
+   * - R28
+     - ``line`` compared two operating points, one at each amplitude, so it never changed the amplitude.
+     - minor
+     - One run at 10 mA holds 3.0 V, ramps the amplitude to 3.4 V in 1 us and holds it. The levels before and
+       after the ramp must each pass ``reg``'s checks, and the largest excursion in between is printed
+       (``excursion_mv``). The error that the ramp leaves decays with the integral zero (about 6 us), so the run
+       lasts 8.15 us.
+     - ``line`` at every corner.
