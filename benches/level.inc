@@ -64,6 +64,7 @@ else
     set first_from = 302.5n
     set first_to = 450n
   end
+  rusage trantime
   meas tran vctl_first avg v(xdut.xsaw.vctl) from=$first_from to=$first_to
   set vctl_settled = $&vctl_first
 

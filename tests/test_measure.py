@@ -491,3 +491,15 @@ def test_post_fails_without_finished_run(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("ngspice stopped\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["line"]) == 1
+
+
+def test_cpu_time_adds_the_first_run(tmp_path):
+    """A first run and the run measured each print their transient time; an operating point alone its total."""
+    log = tmp_path / "run.log"
+    log.write_text("Transient analysis time = 30.5\nTotal iterations = 10\nTransient analysis time = 91.25\n")
+    assert post.cpu_seconds(log) == pytest.approx(121.75)
+    log.write_text("Total analysis time (seconds) = 2.5\n")
+    assert post.cpu_seconds(log) == 2.5
+    log.write_text("ngspice stopped\n")
+    with pytest.raises(WaveformError, match="no analysis time"):
+        post.cpu_seconds(log)

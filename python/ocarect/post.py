@@ -39,7 +39,12 @@ LINE_AFTER = 0.45e-6  # the level after the ramp is the mean over the record's l
 
 
 def cpu_seconds(log):
-    found = re.findall(r"(?:Total|Transient) analysis time(?: \(seconds\))? = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
+    """CPU time of a run: the sum of its transient analyses (a first run and the run measured), or its total."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    transients = re.findall(r"Transient analysis time(?: \(seconds\))? = (\S+)", text)
+    if transients:
+        return sum(float(value) for value in transients)
+    found = re.findall(r"Total analysis time(?: \(seconds\))? = (\S+)", text)
     if not found:
         raise WaveformError(f"{log}: no analysis time, so the run did not finish")
     return float(found[-1])
