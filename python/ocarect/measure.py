@@ -88,7 +88,13 @@ def gating(time, windows, gates, level):
     A half-cycle conducts when its gate rises inside the window, and is ended by the window when the
     gate is still high as the window closes.
     """
-    total = conducting = by_window = 0
+    _, conducting, by_window = half_cycles(time, windows, gates, level)
+    return len(conducting), int(conducting.sum()), int(by_window.sum())
+
+
+def half_cycles(time, windows, gates, level):
+    """Every whole window of either side in time order, as arrays (start, conducting, ended by the window)."""
+    found = []
     for clock, gate in zip(windows, gates):
         starts, stops = edges(time, clock, level), edges(time, clock, level, rising=False)
         gate_on, gate_off = edges(time, gate, level), edges(time, gate, level, rising=False)
@@ -97,12 +103,11 @@ def gating(time, windows, gates, level):
             if not len(later):
                 continue
             stop = later[0]
-            total += 1
-            if np.any((gate_on >= start) & (gate_on < stop)):
-                conducting += 1
-                ends = gate_off[gate_off > start]
-                if not len(ends) or ends[0] >= stop:
-                    by_window += 1
-    if total == 0:
+            conducts = bool(np.any((gate_on >= start) & (gate_on < stop)))
+            ends = gate_off[gate_off > start]
+            found.append((start, conducts, conducts and (not len(ends) or ends[0] >= stop)))
+    if not found:
         raise WaveformError("no whole window of the recovered clock in the measured span")
-    return total, conducting, by_window
+    found.sort()
+    return (np.array([row[0] for row in found]), np.array([row[1] for row in found]),
+            np.array([row[2] for row in found]))
