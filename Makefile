@@ -99,8 +99,7 @@ crossings:
 	$(PYTHON) crossings/run.py
 
 # Datasheet runs at tt on the drawn power stage, outside CI: curves over load and amplitude, the loss split at
-# 3.3 V and 10 mA, and the load step at 3.0 V, to 1.9 us as in CI and on to 4 us. Each writes its table or
-# figures under build/curves.
+# 3.3 V and 10 mA, and the load step at 3.0 V as in CI. Each writes its table or figures under build/curves.
 .PHONY: curves losses step plots
 curves: build/pex/power_stage.spice build/logic/ocarect_seq_cosim.so
 	$(PYTHON) curves/run.py curves
@@ -110,7 +109,6 @@ losses: build/pex/power_stage.spice build/logic/ocarect_seq_cosim.so
 
 step: build/pex/power_stage.spice build/logic/ocarect_seq_cosim.so
 	$(PYTHON) curves/run.py step
-	$(PYTHON) curves/run.py step_long
 
 # The model benches at tt, kept under build/model for the plots
 .PHONY: model-runs

@@ -13,11 +13,11 @@ iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
 .save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 1.9u 0 0.1n
+tran 1n 5u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata step.dat v(vout) i(vload)
+wrdata step.dat v(vout) i(vload) v(xdut.vea)
 rusage totiter traniter trantime
 .endc
 .end

@@ -1,19 +1,21 @@
-ocarectifier device stress over the last two carrier periods
+ocarectifier device stress through a load edge
 .include rectifier.inc
 .param amp=3.4 iload=10m
 .param carrier=13.56meg
 * Expected vea at 10 mA, fitted to the first runs at each corner, with vdd standing for the corner
 .param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
+.param iload_after={iload < 1e-3 ? 10e-3 : 40e-6}
 .csparam iload_now={iload}
 .csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
-iload load 0 {iload}
+iload load 0 pwl(0 {iload} 0.45u {iload} 0.55u {iload_after})
 
-* Every node is saved from 0.3 us to the end, two carrier periods.
+* Every node is saved from 0.3 us to the end: two carrier periods at the starting load, the 100 ns edge to the
+* other load, and two carrier periods after it.
 .control
 .include level.inc
-tran 1n 0.45u 0.3u 0.1n
+tran 1n 0.7u 0.3u 0.1n
 listing e
 set filetype=ascii
 write stress.raw

@@ -131,23 +131,22 @@ def losses_split(arguments):
     return 1 if problems else 0
 
 
-def step(arguments, long=False):
-    """The load step at 3.0 V: signoff's own bench to 1.9 us, or with long the same deck run on to 4 us."""
-    out = OUT / ("step_long_3v0" if long else "step_3v0")
-    bench = "step_long" if long else "step"
+def step(arguments):
+    """The load step at 3.0 V, signoff's own bench."""
+    out = OUT / "step_3v0"
     if not arguments.reuse:
-        config = CONFIG if long else "signoff/ocarectifier.toml"
-        run_all([(out, [config, bench, "--at", "amp=3.0"])], 1)
+        run_all([(out, ["signoff/ocarectifier.toml", "step", "--at", "amp=3.0"])], 1)
     try:
-        values, problems = runs.figures(runs.point_folder(out, bench) / "post.log")
+        values, problems = runs.figures(runs.point_folder(out, "step") / "post.log")
         record = runs.provenance(out)
         if problems or "undershoot_mv" not in values:
             raise WaveformError("; ".join(problems) or "no figures")
     except WaveformError as error:
         print(f"step: no figures from {out}: {error}")
         return 1
-    print(f"step: {runs.caption(out, bench)}")
-    print(f"step: undershoot {values['undershoot_mv']:.1f} mV, settling {values['settle_us']:.2f} us, "
+    print(f"step: {runs.caption(out, 'step')}")
+    print(f"step: undershoot {values['undershoot_mv']:.1f} mV at {values['lowest_us']:.2f} us after the step, "
+          f"{values['recovered_mv']:.2f} mV back by the end, settling {values['settle_us']:.2f} us, "
           f"{values['cpu_s']:.0f} s transient CPU, {record['cpu_s']:.0f} s in all")
     return 0
 
@@ -176,13 +175,12 @@ def write_table(path, lines):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["curves", "losses", "step", "step_long", "model"])
+    parser.add_argument("what", choices=["curves", "losses", "step", "model"])
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/curves")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (default 2)")
     parser.add_argument("--schematic", action="store_true", help="losses on the schematic power stage")
     arguments = parser.parse_args()
-    actions = {"curves": curves, "losses": losses_split, "step": step, "step_long": lambda given: step(given, True),
-               "model": model_runs}
+    actions = {"curves": curves, "losses": losses_split, "step": step, "model": model_runs}
     sys.exit(actions[arguments.what](arguments))
 
 

@@ -158,24 +158,15 @@ def plot_vout(points, path):
     save(figure, path)
 
 
-def plot_step(time, vout, load, path, model=None, longer=None, label="transistors", amplitude=3.0):
-    """VOUT and the load current through the load step.
-
-    model is (time, vout) of a model to overlay, and longer (time, vout, load) of the same step run on further.
-    """
+def plot_step(time, vout, load, path, model=None, label="transistors", amplitude=3.0):
+    """VOUT and the load current through the load step, with model as (time, vout) of a model to overlay."""
     time, vout, load = checked("transistor step", time, vout, load)
     if model is not None:
         model_time, model_vout = checked("model step", *model)
-    if longer is not None:
-        longer_time, longer_vout, longer_load = checked("longer step", *longer)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 1])
-    if longer is not None:
-        top.plot(1e6 * longer_time, 1e3 * (longer_vout - 2.5), color="tab:gray", label="step_long, to 4 us")
-        bottom.plot(1e6 * longer_time, 1e3 * longer_load, color="tab:gray")
     top.plot(1e6 * time, 1e3 * (vout - 2.5), color="tab:blue", label=label)
     if model is not None:
         top.plot(1e6 * model_time, 1e3 * (model_vout - 2.5), "--", color="tab:red", label="model")
-    if model is not None or longer is not None:
         top.legend()
     top.set_ylabel("VOUT less 2.5 V (mV)")
     top.grid(True, alpha=0.3)
@@ -264,7 +255,6 @@ def main():
     try:
         points = read_curves()
         step = read_step()
-        longer = read_step("step_long_3v0", "step_long")
     except MissingRun as error:
         print(f"plots: missing input run {error}")
         return 1
@@ -279,8 +269,8 @@ def main():
     plot_vout(points, DOC / "curve_vout.png")
 
     time, vout, load, caption = step
-    print(f"plots: load step from {caption}, and run on to 4 us from {longer[3]}")
-    plot_step(time, vout, load, DOC / "step_response.png", longer=longer[:3], label="step, to 1.9 us")
+    print(f"plots: load step from {caption}")
+    plot_step(time, vout, load, DOC / "step_response.png")
     try:
         gain, fitted, transistors, averaged = read_model()
     except MissingRun as error:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ocarect import model, model_bench
+from ocarect import loadstep, model, model_bench
 from ocarect.waveform import WaveformError
 
 PLANT = model.Rectifier(amp=3.3, carrier=13.56e6, rs=4.2, d_on=1.7e-9, d_off=3.5e-9, d_window=0.2e-9,
@@ -353,3 +353,13 @@ def test_release_falls_midway_between_two_packets(vout, vea):
     phase = hold % half
     assert (phase - start - length) % half == pytest.approx((start - phase) % half, rel=1e-9)
     assert abs(hold - model_bench.SWEEP_HOLD) <= half / 2
+
+
+def test_model_step_must_run_past_its_lowest_point(tmp_path):
+    """The model turns about 2.6 us after the step, so a record to 1.9 us fails and one to 5 us holds the turn."""
+    start = PLANT.vbase - 0.005
+    with pytest.raises(WaveformError, match="lowest point"):
+        loadstep.step(model_bench.model_step_run(tmp_path / "short", PLANT, AMP, start, 1.9e-6))
+    figures = loadstep.step(model_bench.model_step_run(tmp_path / "long", PLANT, AMP, start, 5e-6))
+    assert 1.5 < figures["lowest_us"] < 3.5
+    assert figures["recovered_mv"] > 0

@@ -19,7 +19,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import model, post, spice
+from . import loadstep, model, spice
 from .waveform import WaveformError, read_table, window, average
 
 AMP = 3.3
@@ -375,9 +375,9 @@ def step_load(t, at=0.5e-6):
     return 40e-6 + (10e-3 - 40e-6) * min(max((t - at) / 0.1e-6, 0.0), 1.0)
 
 
-def model_step_run(folder, plant, amp_model, vea_start):
+def model_step_run(folder, plant, amp_model, vea_start, stop):
     """The model's step, started as the transistor bench starts: vout at its level, vea at the ramp base."""
-    times, vouts, _ = model.simulate(plant, amp_model, COUT, step_load, 1.9e-6, 2.5, vea_start)
+    times, vouts, _ = model.simulate(plant, amp_model, COUT, step_load, stop, 2.5, vea_start)
     table = np.column_stack([times, vouts, [step_load(t) for t in times]])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -390,12 +390,17 @@ def step(folder):
     run_folder = spice.prepare("benches/step.sp", Path(folder) / "step", {"amp": AMP})
     _, cpu = spice.run(run_folder)
     say(f"transistor step: {cpu:.0f} s CPU")
-    measured = post.step(run_folder)["undershoot_mv"]
-    # the bench starts vea at vbase as its operating point finds it, before the resets lift it
+    measured = loadstep.step(run_folder)
+
+    # Run the model over the same span, from vea at vbase as the bench's operating point finds it, before the
+    # resets lift it
+    stop = read_table(run_folder / "step.dat", ("v(vout)",))["time"][-1]
     start = need(figures, "skip_threshold", "vbase_rest_v")
-    predicted = post.step(model_step_run(Path(folder) / "model_step", plant, amp_model, start))["undershoot_mv"]
-    error = abs(predicted - measured) / measured * 100
-    say(f"undershoot: transistors {measured:.2f} mV, model {predicted:.2f} mV")
+    predicted = loadstep.step(model_step_run(Path(folder) / "model_step", plant, amp_model, start, stop))
+    for source, values in (("transistors", measured), ("model", predicted)):
+        say(f"{source}: lowest point {values['undershoot_mv']:.2f} mV down, {values['lowest_us']:.2f} us after the "
+            f"step, {values['recovered_mv']:.2f} mV back by the end")
+    error = abs(predicted["undershoot_mv"] - measured["undershoot_mv"]) / measured["undershoot_mv"] * 100
     print("source = averaged model against this corner's transistor step")
     print(f"undershoot_err_pct = {error:.2f}")
 

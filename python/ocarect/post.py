@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stress
+from . import loadstep, measure, stress
 from .waveform import WaveformError, average, read_table, window
 
 # Error amplifier integrator, typical values: Thevenin resistance of the divider (17 x 8 / 25 units of 10 kohm),
@@ -23,9 +23,6 @@ LOGIC = 0.5  # share of VDD at which logic edges are taken
 DRIFT_LIMIT = 2e-3
 SETTLE_BAND = 3e-3
 VEA_REACH = 20e-3  # vea must come this close to vbase, from below, at least once in the window
-STEP_BEFORE = 0.5e-6  # the level before the load step is the mean vout over this span
-STEP_TAIL = 0.2e-6  # the run's last span, whose mean must be back within STEP_BAND of that level
-STEP_BAND = 25e-3
 
 
 def cpu_seconds(log):
@@ -131,36 +128,6 @@ def apart(offset):
     return f"{1e3 * abs(offset):.1f} mV {'above' if offset > 0 else 'below'}"
 
 
-def settled_level(part, where):
-    """The mean vout over a window, whose straight-line trend must move by less than DRIFT_LIMIT."""
-    level, drift = measure.level_and_drift(part["time"], part["v(vout)"])
-    if abs(drift) >= DRIFT_LIMIT:
-        raise WaveformError(f"unsettled: vout drifts {1e3 * drift:+.2f} mV in {where}, "
-                            f"not under {1e3 * DRIFT_LIMIT:g} mV")
-    return level
-
-
-def step(folder):
-    table = read_table(folder / "step.dat", ["v(vout)", "i(vload)"])
-    time, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
-    edge = measure.edges(time, load, load.min() + 0.1 * (load.max() - load.min()))
-    if len(edge) != 1:
-        raise WaveformError(f"the load current has {len(edge)} rising edges, not one step")
-    if edge[0] - STEP_BEFORE < time[0] or time[-1] - STEP_TAIL < edge[0]:
-        raise WaveformError(f"the run must cover {1e6 * STEP_BEFORE:g} us before the step and "
-                            f"{1e6 * STEP_TAIL:g} us after it")
-    level = settled_level(window(table, edge[0] - STEP_BEFORE, edge[0]),
-                          f"the {1e6 * STEP_BEFORE:g} us before the step")
-    tail = window(table, time[-1] - STEP_TAIL, time[-1])
-    missing = average(tail["time"], tail["v(vout)"]) - level
-    if abs(missing) > STEP_BAND:
-        raise WaveformError(f"vout has not recovered: its mean over the last {1e6 * STEP_TAIL:g} us lies "
-                            f"{apart(missing)} its level before the step, {level:.4f} V, "
-                            f"more than {1e3 * STEP_BAND:g} mV")
-    return {"undershoot_mv": 1e3 * measure.undershoot(time, vout, edge[0], level),
-            "settle_us": 1e6 * measure.settling_time(time, vout, edge[0], level, STEP_BAND)}
-
-
 def line(folder):
     """Change of the settled vout from 3.0 to 3.4 V amplitude, each level from a run that must pass reg's checks."""
     levels = {}
@@ -175,12 +142,17 @@ def line(folder):
 
 def device_stress(folder):
     terminals = stress.devices((folder / "run.log").read_text(errors="replace"))
-    volts, device, first, second = stress.worst_pair(terminals, stress.read_raw(folder / "stress.raw"))
+    voltages = stress.read_raw(folder / "stress.raw")
+    start, end = loadstep.stress_edge(voltages)
+    print(f"load edge from {1e6 * start:.3f} to {1e6 * end:.3f} us, window {1e6 * voltages['time'][0]:.3f} to "
+          f"{1e6 * voltages['time'][-1]:.3f} us")
+    volts, device, first, second = stress.worst_pair(terminals, voltages)
     print(f"worst pair: {device} {first} {second}")
     return {"vpair_max_v": volts, "devices_checked": len(terminals)}
 
 
-BENCHES = {"reg": regulation, "curve": curve, "step": step, "line": line, "stress": device_stress}
+BENCHES = {"reg": regulation, "curve": curve, "step": loadstep.step, "release": loadstep.release, "line": line,
+           "stress": device_stress}
 
 
 def main(argv):

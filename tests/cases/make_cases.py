@@ -128,12 +128,19 @@ def step():
     the final value).
     step_flat_drop: 60 mV down and staying there. step_slow: back by only 50 of 80 mV at the end, 30 mV low.
     step_unsettled_up, step_unsettled_down: +2.5 and -2.5 mV of drift before the step, then as step_known.
+    step_late_low: still falling 1 mV a microsecond until 11.6 us, 9.59 us after the step and in the last tenth of
+    the 9.99 us after it, then 0.4 mV back by the end; the end lies 9.2 mV low, inside the 25 mV band.
     """
     step_case("step_known.dat", 1.4e-3, 2.42, 2.485)
     step_case("step_flat_drop.dat", 0.0, 2.44, 2.44)
     step_case("step_slow.dat", 0.0, 2.42, 2.5, tau=9.49e-6 / np.log(8 / 3))
     step_case("step_unsettled_up.dat", 2.5e-3, 2.42, 2.485)
     step_case("step_unsettled_down.dat", -2.5e-3, 2.42, 2.485)
+
+    time = np.linspace(0, 12e-6, 2401)
+    vout = np.interp(time, [0, 2.01e-6, 11.6e-6, 12e-6], [2.5, 2.5, 2.5 - 9.59e-3, 2.5 - 9.19e-3])
+    load = np.interp(time, [0, 2e-6, 2.1e-6, 12e-6], [40e-6, 40e-6, 10e-3, 10e-3])
+    write("step_late_low.dat", {"time": time, "v(vout)": vout, "i(vload)": load})
 
 
 def stress_case():

@@ -1,23 +1,23 @@
-ocarectifier load step from 40 uA to 10 mA, run on until VOUT turns
+ocarectifier load release from 10 mA to 40 uA
 .include rectifier.inc
 .param amp=3.3
 .param carrier=13.56meg
 * Expected vea at 10 mA, fitted to the first runs at each corner, with vdd standing for the corner
 .param vea_heavy={0.146 + 0.095*(3.3 - amp) + (vdd > 1.2 ? 0.067 : 0.175)*(vdd - 1.2)}
-.csparam iload_now=40e-6
+.csparam iload_now=10e-3
 .csparam vea_heavy={vea_heavy}
 
 vsrc sa sb sin(0 {amp} {carrier})
-iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
+iload load 0 pwl(0 10m 0.4u 10m 0.5u 40u)
 
-.save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
+.save v(vout) i(vload) v(vdd) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 4u 0 0.1n
+tran 1n 3.4u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata step.dat v(vout) i(vload)
+wrdata release.dat v(vout) i(vload) v(vdd) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb) v(xdut.vea)
 rusage totiter traniter trantime
 .endc
 .end
