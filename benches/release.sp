@@ -13,7 +13,7 @@ iload load 0 pwl(0 10m 0.4u 10m 0.5u 40u)
 .save v(vout) i(vload) v(vdd) v(xdut.ca) v(xdut.cb) v(xdut.ga) v(xdut.gb) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 3.4u 0 0.1n
+tran 1n 2.4u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -7,13 +7,18 @@ ocarectifier load step from 40 uA to 10 mA
 .csparam iload_now=40e-6
 .csparam vea_heavy={vea_heavy}
 
+* Run on past the lowest point. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA, so VOUT
+* sinks about 0.05 mV/us until the integrator has raised vea out of the shortest pulse, and turns about 9.4 us
+* after the step. Elsewhere VOUT turns within 2.8 us.
+.csparam step_stop={vdd < 1.14 ? (amp < 3.2 ? 14.5e-6 : 4.5e-6) : 4.5e-6}
+
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)
 
 .save v(vout) i(vload) v(xdut.vea) v(xdut.vbase)
 .control
 .include level.inc
-tran 1n 5u 0 0.1n
+tran 1n $&step_stop 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
