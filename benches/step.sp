@@ -8,7 +8,7 @@ ocarectifier load step from 40 uA to 10 mA
 .csparam vea_heavy={vea_heavy}
 
 * Run on past the lowest point. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA, so VOUT
-* sinks about 0.05 mV/us until the integrator has raised vea out of the shortest pulse, and turns about 9.4 us
+* sinks about 0.04 mV/us until the integrator has raised vea out of the shortest pulse, and turns about 9.4 us
 * after the step. Elsewhere VOUT turns within 2.8 us.
 .csparam step_stop={vdd < 1.14 ? (amp < 3.2 ? 14.5e-6 : 4.5e-6) : 4.5e-6}
 

@@ -134,6 +134,6 @@ CI runs `.ci/run`, which installs the packages, runs `make test` and prints `sig
 | tests/ | pytest tests of the measurements, on synthetic waveforms in tests/cases/ |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn power stage), the locked limits and the open items |
 | crossings/ | block benches at the crossings of the specification's ranges, outside CI (`make crossings`) |
-| curves/ | the datasheet runs at tt, outside CI: curves over load and amplitude, the loss split and the long load step (`make curves`, `make losses`, `make step`) |
+| curves/ | the datasheet runs at tt, outside CI: curves over load and amplitude, the loss split and the load step (`make curves`, `make losses`, `make step`) |
 | tests/faults/ | planted faults, each a patch that sign-off applies to a copy |
 | doc/ | design notes, the design review, the power stage's layout picture and the datasheet plots (`make plots`) |

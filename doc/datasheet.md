@@ -104,7 +104,7 @@ the row asks for samples. The view tells what was simulated:
 | Output at 3.3 V and 10 mA | 2.425 to 2.575 V | 2.5065 | 2.5065 | 2.5083 | extracted power stage |
 | Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5053 | 2.5056 to 2.5064 | 2.5082 | extracted power stage |
 | Output under mismatch, 4 samples a corner, 46 of 48 runs (2 gave no figure, open) | 2.425 to 2.575 V | 2.5086 | | 2.5188 | extracted power stage |
-| Undershoot, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V | at most 120 mV | 3.6 | 6.1 and 4.0 | 7.3 | extracted power stage |
+| Undershoot at the lowest point, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V, runs of the design notes' Load edges (ff_hot at 3.4 V not run) | at most 120 mV | 3.87 | 7.17 and 3.96 | 7.95 | extracted power stage |
 | Time to stay within 25 mV after the step | at most 10 us | 0 | 0 | 0 | extracted power stage |
 | Efficiency at 3.3 V and 10 mA, control supply counted | at least 70 % (80 % stretch) | 80.8 | 82.4 | 82.4 | extracted power stage |
 | Output change from 3.0 to 3.4 V at 10 mA | at most 40 mV | 0.44 | 0.69 | 0.69 | extracted power stage |
@@ -143,9 +143,11 @@ stands above vmax, so vmax keeps the last peak and never discharges into a low t
 
 No pair of terminals of any device may see more than 3.6 V. The closest case is the turned-off side: its PFET's
 gate and driver sit at vmax while its terminal is clamped just below ground. The stress bench checks every pair
-of terminals of every device over the last two carrier periods at 3.4 V, the extracted wiring capacitors of the
-power stage included. The worst pair is 3.47 to 3.52 V over the corners (CI run of
-commit 7d99d77). At ss_cold it is the well resistor of the B clock-recovery comparator, between its well, which
+of terminals of every device at 3.4 V, the extracted wiring capacitors of the power stage included, over two
+carrier periods at one load, a 100 ns edge to the other load and two periods after it (40 uA to 10 mA, and 10 mA
+to 40 uA). The worst pair was 3.47 to 3.52 V over the corners in the CI run of commit 7d99d77, which looked at
+two steady periods, and is 3.496 V (step) and 3.470 V (release) at tt through the edges, in the runs of the design
+notes' Load edges. At ss_cold it is the well resistor of the B clock-recovery comparator, between its well, which
 follows the terminal, and ground (3.52 V). At tt and ff_hot it is the extracted wiring capacitance between a gate
 command (ga or gb) and its terminal, which it crosses in the layout (3.47 to 3.51 V). The gate commands come
 straight from the logic's flops, so the terminal's edge kicks them a little below ground. No MOS terminal pair
@@ -231,12 +233,14 @@ the window holds no packet, and only a bound from the measured loss can be given
 
 ![Load step on transistors](step_response.png)
 
-After the load step VOUT keeps falling slowly for about 3 us while the integral path raises vea, so the lowest
-VOUT comes well after the step.
+After the load step VOUT keeps falling slowly for up to 2.8 us while the integral path raises vea, so the lowest
+VOUT comes well after the step. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA, and VOUT
+sinks about 0.04 mV/us until it turns 9.4 us after the step, 3.9 mV down.
 
 ![Load step, model and transistors](step_model.png)
 
 The averaged model regulates at VREF over the divider ratio, 5.6 mV below the transistors' level, so compare the
-droops. `model_step` holds the model to the transistors' undershoot over the same 1.4 us after the step.
+droops. `model_step` compares the model's lowest point with the transistors' lowest point, and each record must
+hold its own lowest point.
 
 ![Loop gain, model](loop_gain.png)

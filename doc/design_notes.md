@@ -271,7 +271,8 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
   its full swing, so the smallest packet carries less than the full Rs passes in the gating's shortest pulse. It
   runs the transistor `step` bench at 3.3 V and the model from the same start: VOUT at its level and vea at vbase
   as the bench's operating point finds it, 5 to 6 mV below vbase in operation, because each sawtooth reset lifts
-  the passive tap.
+  the passive tap. The model runs over the transistor record's span, each record must hold its own lowest point
+  (see Load edges), and undershoot_err_pct compares the two undershoots at their lowest points.
 
 | Failure met while fitting | Cause | Fix |
 |---|---|---|
@@ -565,12 +566,10 @@ steady-state current at t = 0.
 Every run prints `level_v`, `vbase_v` and `vea_start_v`. `reg` runs 0.65 us and measures its last 0.45 us over whole carrier
 periods. It fails as unsettled unless the window's mean VOUT lies within 3 mV of the VOUT at which the integrator
 stops drifting (`vout_settle_v`) and VOUT drifts less than 2 mV, and it fails when vea stays more than 20 mV below
-vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step` holds 40 uA for 0.5 us, steps to
-10 mA in 100 ns and runs to 1.9 us. It takes its band about the level of the 0.5 us before the step and fails if
-VOUT is not back within 25 mV of it at the end. `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at
-3.4 V, each from its own level, and both must pass `reg`'s settling checks. `stress` runs 0.45 us and keeps every
-node of the last two carrier periods. Output power is taken from the current out of the vout pin, so the energy
-that the 1 uF capacitor takes or gives in the window is counted.
+vbase (vea on its bottom rail). A 40 uA window with no packet is no failure. `step`, `release` and `stress` run
+through a load edge (see Load edges). `line` runs `reg`'s measurement twice in one deck, at 3.0 V and at 3.4 V,
+each from its own level, and both must pass `reg`'s settling checks. Output power is taken from the current out
+of the vout pin, so the energy that the 1 uF capacitor takes or gives in the window is counted.
 
 - **A start with vea and the integrator forced by initial conditions kicked vea.** The previous benches started
   from `.ic` on vout, vea and the integrator node. The OTA's inner nodes were then not consistent with vea, and at
@@ -597,6 +596,87 @@ that the 1 uF capacitor takes or gives in the window is counted.
   64.2 % at 3.3 V and 59.2 % at 3.4 V, all at 10 mA. The PFET conducts from d_on after t1, where the source already
   stands 0.3 to 0.6 V above VOUT, so the drop across the 2 ohm source and the switches is taken at the source's
   voltage. Those figures also left out the output capacitor and included the selectors' loss (`stage_off`).
+
+## Load edges
+
+Three benches run the whole circuit through a load edge of 100 ns between 40 uA and 10 mA. Each takes the
+level before the edge as the mean VOUT over a stretch before it, which must drift less than 2 mV, and each fails a
+record that does not hold what its figures describe.
+
+| Bench | Start | Edge | Record | Prints |
+|---|---|---|---|---|
+| `step` | 40 uA, vea at the ramp base | to 10 mA at 0.5 us | 4.5 us, 14.5 us at ss_cold and 3.0 V | undershoot_mv, lowest_us, recovered_mv, settle_us |
+| `release` | 10 mA, vea at vea_heavy as in `reg` | to 40 uA at 0.4 us | 2.4 us | overshoot_mv, vout_peak_v, peak_us, vea_low_v, vea_low_us, stopped_us, first_packet_us or no_packet_for_us |
+| `stress` | 40 uA or 10 mA, at 3.4 V | to the other load at 0.45 us | 0.7 us, every node saved from 0.3 us | vpair_max_v |
+
+The turning point after an edge is the lowest (or highest) mean of VOUT over one carrier period, so that the
+ripple cannot move it along a flat bottom. A record whose turning point falls in the last fifth of the time
+recorded after the edge fails, since VOUT may still be moving there. The undershoot and the peak are taken from
+VOUT itself, ripple included. `step` also fails when the mean of its last 0.2 us lies more than 25 mV from the
+level before the step, and only then takes settle_us against that level. `release` lists every window of the
+recovered clocks as conducting or skipped (`measure.half_cycles`, from which `measure.gating` counts). It fails
+when no half-cycle conducts before the release, and takes conduction as stopped at the first of four skipped
+half-cycles in a row. When no half-cycle conducts after that, it prints no_packet_for_us, the time from the
+release to the last whole window, which bounds the first packet from below. `stress` fails a window that does
+not hold one whole edge and two carrier periods after it. The row `release_peak` holds vout_peak_v to the
+specification's output window (at most 2.575 V) at both amplitudes and every corner.
+
+After a release the rectifier keeps delivering until the proportional path and the integrator have pulled vea
+below the skip threshold. Then only the 40 uA load, the divider and the rectifier's own draw discharge 1 uF, and
+VOUT sank about 0.06 mV/us in the runs below. From 7 to 9 mV above its level VOUT therefore needs of the order of
+150 us to come back, and vea falls meanwhile, so the first packet after the stop lies far beyond any record that
+CI can afford. No run so far has held one.
+
+### Runs
+
+From `signoff sim signoff/ocarectifier.toml BENCH --corner CORNER --samples 0`, extracted power stage, with the
+decks and measurements of commit 311e251 (step to 5 us, release to 3.4 us), or of commit 4d492bf where the record
+is 4.5 us or 2.4 us. The CPU time is ngspice's transient analysis on one thread, on a machine shared with other
+simulations.
+
+| `step` | Record (us) | Undershoot (mV) | Lowest point after the step (us) | Back by the end (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt, 3.0 V | 5.0 | 7.17 | 2.75 | 0.83 | 659 |
+| tt, 3.4 V | 4.5 | 3.96 | 1.46 | 1.21 | 656 |
+| ss_cold, 3.0 V | 5.0 | fails, lowest point 4.45 us after the step | | | 597 |
+| ss_cold, 3.0 V, the same deck run to 20.5 us by hand | 20.5 | 3.89 | 9.43 | 2.47 | 2743 |
+| ss_cold, 3.4 V | 5.0 | 3.87 | 0.61 | 1.64 | 579 |
+| ff_hot, 3.0 V | 5.0 | 7.95 | 2.16 | 2.53 | 659 |
+
+| `release` | Record (us) | Overshoot (mV) | Peak (V) | Peak after the release (us) | Stop after the release (us) | vea at the end (V) | No packet for (us) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.0 V | 3.4 | 9.31 | 2.5148 | 1.16 | 1.15 | 0.0877 | 2.96 | 400 |
+| tt, 3.4 V | 2.4 | 3.96 | 2.5101 | 0.42 | 0.41 | 0.0987 | 1.96 | 286 |
+| ss_cold, 3.0 V | 3.4 | 6.71 | 2.5118 | 0.72 | 0.71 | 0.1020 | 2.96 | 387 |
+| ff_hot, 3.0 V | 3.4 | 8.72 | 2.5163 | 1.15 | 1.15 | 0.0792 | 2.96 | 370 |
+
+| `stress`, tt, 3.4 V | Worst pair (V) | Device and nodes | CPU (s) |
+|---|---|---|---|
+| 40 uA, step to 10 mA | 3.496 | extracted wiring capacitance xdut.xps.cw144, gb to rfb | 81 |
+| 10 mA, release to 40 uA | 3.470 | the same | 112 |
+
+The records were cut to 4.5 us (step) and 2.4 us (release) from these runs, and the rule was checked again on the
+cut records: every one passes with the same turning point, except the ss_cold 3.0 V step, which fails with its
+lowest point 3.95 us after the step. Cut to 14.5 us it passes, with the lowest point 9.43 us after the step at
+67 % of the record after it. The other steps turn at most 69 % of the way through 4.5 us, and the releases at
+most 58 % of the way through 2.4 us.
+
+In CI these benches cost about 4.9 ks of CPU for the six steps (1.9 ks of it the ss_cold 3.0 V step, the longest
+single run at about 32 minutes), 1.8 ks for the six releases and 0.6 ks for the six stress runs, and `model_step`
+runs its transistor step 2.6 us longer at each corner (about 1.1 ks for the three). Against the 1.9 us step and the
+0.45 us stress runs before, that is about 6.7 ks more, or 14 minutes on 8 cores. These are estimates from the runs
+above at about 130 s a microsecond, not from a CI run.
+
+- **The step ended while VOUT still fell.** The first `step` ran to 1.9 us, 1.4 us after the step, and took the
+  undershoot as the droop up to then and settle_us from a record that held neither the lowest point nor any
+  recovery. Fix: the record runs past the lowest point, and the rule above fails it otherwise.
+- **At ss_cold and 3.0 V the shortest pulse carries just under 10 mA.** Every half-cycle conducts from about
+  1 us after the step on, yet VOUT sinks about 0.04 mV/us for 8 us while the integrator raises vea from 0.124 to
+  0.147 V at about 2.7 mV/us. The likely cause, inferred from the gating's shortest pulse of 3.4 to 3.5 ns at
+  ss_cold and not probed in this run, is that a higher vea gives no more current until the ramp crosses it later
+  than that pulse ends, so the loop has no proportional gain over those 23 mV. VOUT turns 9.4 us after the step,
+  3.9 mV down. The row is met by a wide margin, and the design was not changed. The deck runs this one case for
+  14.5 us, which costs about 1.2 ks of CPU more than the other steps.
 
 ## Convergence
 
@@ -692,7 +772,8 @@ take a quarter of either. The kit cells held 94 of the 273 instances with the ha
 140 of about 320 with the finished logic. This stays open in `signoff/pending`.
 
 The runs were shortened instead, since each now starts from a consistent operating point at its own level (see
-Whole circuit): `reg` 0.65 us with no first run, `step` 1.9 us, `line` two runs of 0.65 us, `stress` 0.45 us.
+Whole circuit): `reg` 0.65 us with no first run, `line` two runs of 0.65 us. `step`, `release` and `stress` run as
+long as their load edges need (see Load edges).
 
 From the `.ci/run` of commit a3c0fea in a clean clone (ngspice's transient analysis time, one thread each, runs
 in parallel on 8 cores, 1147 s of wall time for the whole CI run; whole-circuit runs on the extracted power stage):
@@ -785,7 +866,7 @@ which builds the extraction first if it is missing:
 |---|---|---|
 | `make curves` | bench `curve` of curves/ocarectifier.toml at 3.0, 3.3 and 3.4 V and at 40 uA, 0.3, 1, 3 and 10 mA, two at a time | build/curves/curves.md |
 | `make losses` | bench `losses` of curves/ocarectifier.toml at 3.3 V and 10 mA | build/curves/losses_3v3_10m.md |
-| `make step` | bench `step` of signoff/ocarectifier.toml at 3.0 V, then `step_long`, the same deck run on to 4 us | build/curves/step_3v0, build/curves/step_long_3v0 |
+| `make step` | bench `step` of signoff/ocarectifier.toml at 3.0 V | build/curves/step_3v0 |
 | `make plots` | doc/plots.py on the runs above | doc/curve_efficiency.png, doc/curve_vout.png, doc/step_response.png |
 
 Every run folder holds run.json, with the commit it was run from, whether the work tree differed from it, and the
@@ -930,21 +1011,10 @@ control power.
 
 ### Load step
 
-The transistor load step is the `step` bench of signoff/ocarectifier.toml at 3.0 V, run with `make step`. It
-reports an undershoot of 6.1 mV and a settling time of 0 us, since VOUT never leaves the 25 mV band. The run ends
-at 1.9 us while VOUT still falls, so that undershoot is the droop at the end of the run and not the lowest VOUT.
-`step_long` runs the same deck on to 4 us. The two runs agree to 1.9 us. VOUT reaches its lowest 2.8 us after the
-step, 7.0 mV below its level before it in means over whole carrier periods (7.2 mV as the post measures it, with
-the ripple), and has risen by only 0.1 mV by 4 us. The `step_undershoot` row (at most 120 mV) is met either way,
-but its figure in CI is the droop at 1.9 us.
-
-| Run | Commit | Undershoot (mV) | Settling (us) | Transient CPU (s) | Run CPU (s) |
-|---|---|---|---|---|---|
-| `step`, 1.9 us | 7a47eab | 6.1 | 0 | 221 | 228 |
-| `step_long`, 4 us | 7a47eab | 7.2 | 0 | 478 | 481 |
-
-The work tree of both runs differed from commit 7a47eab only in the model benches' Python, which the deck does not
-use. With the hand-written gating (commits ef9c1a1 and ae431e5) the same runs gave 6.5 and 7.9 mV.
+The load step's picture below comes from the earlier runs of commit 7a47eab, `step` to 1.9 us and the same deck run
+on to 4 us, before `step` ran past its lowest point. `make step` now runs the `step` bench of
+signoff/ocarectifier.toml at 3.0 V as it stands, and `make plots` draws that one record. The picture has not been
+drawn again since. Load edges gives the current figures.
 
 ![load step](step_response.png)
 
