@@ -397,7 +397,7 @@ def step(folder):
     stop = read_table(run_folder / "step.dat", ("v(vout)",))["time"][-1]
     start = need(figures, "skip_threshold", "vbase_rest_v")
     predicted = loadstep.step(model_step_run(Path(folder) / "model_step", plant, amp_model, start, stop))
-    for source, values in (("transistors", measured), ("model", predicted)):
+    for source, values in (("transistor step", measured), ("model step", predicted)):
         say(f"{source}: lowest point {values['undershoot_mv']:.2f} mV down, {values['lowest_us']:.2f} us after the "
             f"step, {values['recovered_mv']:.2f} mV back by the end")
     error = abs(predicted["undershoot_mv"] - measured["undershoot_mv"]) / measured["undershoot_mv"] * 100

@@ -306,6 +306,12 @@ processes, and the wall time is that of the whole `signoff sim`, on a machine sh
 | transistor and model undershoot (mV) | 4.36, 4.40 | 3.87, 3.73 | 5.58, 5.90 |
 | `model_step` CPU and wall time (s) | 459, 355 | 420, 321 | 448, 343 |
 
+With the lowest points compared, `model_step` at tt gave undershoot_err_pct 0.49 %: transistors 4.40 mV down
+1.64 us after the step, the model 4.42 mV down 1.60 us after it, both records 4.5 us (912 s of ngspice CPU, 644 s of
+it the transistor step). This run was the command of commit 4d492bf with the corner's header and netlist taken from
+a `signoff sim` run of `step` at tt, started by hand with its held points one at a time. ss_cold and ff_hot have not
+been run with the lowest points.
+
 With the integrator capacitor a tenth (tests/faults/integrator_cap_tenth.patch), `model_loop` at commit 050121a,
 before the finished logic, in a patched copy rebuilt with `make layout pex logic-cosim`, gave pm_40u_deg 20.88
 and pm_10m_deg 26.69 at ff_hot (sweep_err_pct 0.025 %), so `loop_pm_40u` catches the fault there.
@@ -642,6 +648,7 @@ simulations.
 | ss_cold, 3.0 V, the same deck run to 20.5 us by hand | 20.5 | 3.89 | 9.43 | 2.47 | 2743 |
 | ss_cold, 3.4 V | 5.0 | 3.87 | 0.61 | 1.64 | 579 |
 | ff_hot, 3.0 V | 5.0 | 7.95 | 2.16 | 2.53 | 659 |
+| ff_hot, 3.4 V | 4.5 | 5.27 | 1.09 | 2.88 | 638 |
 
 | `release` | Record (us) | Overshoot (mV) | Peak (V) | Peak after the release (us) | Stop after the release (us) | vea at the end (V) | No packet for (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -655,9 +662,9 @@ simulations.
 | 40 uA, step to 10 mA | 3.496 | extracted wiring capacitance xdut.xps.cw144, gb to rfb | 81 |
 | 10 mA, release to 40 uA | 3.470 | the same | 112 |
 
-The records were cut to 4.5 us (step) and 2.4 us (release) from these runs, and the rule was checked again on the
-cut records: every one passes with the same turning point, except the ss_cold 3.0 V step, which fails with its
-lowest point 3.95 us after the step. Cut to 14.5 us it passes, with the lowest point 9.43 us after the step at
+The 5 us steps and the 3.4 us releases were also cut to 4.5 us and 2.4 us and measured again. Every cut record
+passes with the same turning point, except the ss_cold 3.0 V step, which fails with its lowest point 3.95 us after
+the step. Cut to 14.5 us it passes, with the lowest point 9.43 us after the step at
 67 % of the record after it. The other steps turn at most 69 % of the way through 4.5 us, and the releases at
 most 58 % of the way through 2.4 us.
 
