@@ -629,7 +629,7 @@ specification's output window (at most 2.575 V) at both amplitudes and every cor
 
 After a release the rectifier keeps delivering until the proportional path and the integrator have pulled vea
 below the skip threshold. Then only the 40 uA load, the divider and the rectifier's own draw discharge 1 uF, and
-VOUT sank about 0.06 mV/us in the runs below. From 7 to 9 mV above its level VOUT therefore needs of the order of
+VOUT sank about 0.06 mV/us in the runs below. From 4 to 9 mV above its level VOUT therefore needs about 70 to
 150 us to come back, and vea falls meanwhile, so the first packet after the stop lies far beyond any record that
 CI can afford. No run so far has held one.
 
@@ -656,17 +656,19 @@ simulations.
 | tt, 3.4 V | 2.4 | 3.96 | 2.5101 | 0.42 | 0.41 | 0.0987 | 1.96 | 286 |
 | ss_cold, 3.0 V | 3.4 | 6.71 | 2.5118 | 0.72 | 0.71 | 0.1020 | 2.96 | 387 |
 | ff_hot, 3.0 V | 3.4 | 8.72 | 2.5163 | 1.15 | 1.15 | 0.0792 | 2.96 | 370 |
+| ff_hot, 3.4 V | 2.4 | 3.93 | 2.5119 | 0.45 | 0.45 | 0.0970 | 1.96 | 264 |
 
-| `stress`, tt, 3.4 V | Worst pair (V) | Device and nodes | CPU (s) |
+| `stress`, 3.4 V | Worst pair (V) | Device and nodes | CPU (s) |
 |---|---|---|---|
-| 40 uA, step to 10 mA | 3.496 | extracted wiring capacitance xdut.xps.cw144, gb to rfb | 81 |
-| 10 mA, release to 40 uA | 3.470 | the same | 112 |
+| tt, 40 uA, step to 10 mA | 3.496 | extracted wiring capacitance xdut.xps.cw144, gb to rfb | 81 |
+| tt, 10 mA, release to 40 uA | 3.470 | the same | 112 |
+| ff_hot, 40 uA, step to 10 mA | 3.510 | extracted wiring capacitance xdut.xps.cw116, ga to rfa | 65 |
 
 The 5 us steps and the 3.4 us releases were also cut to 4.5 us and 2.4 us and measured again. Every cut record
 passes with the same turning point, except the ss_cold 3.0 V step, which fails with its lowest point 3.95 us after
-the step. Cut to 14.5 us it passes, with the lowest point 9.43 us after the step at
-67 % of the record after it. The other steps turn at most 69 % of the way through 4.5 us, and the releases at
-most 58 % of the way through 2.4 us.
+the step. Cut to 14.5 us it passes, with the lowest point 9.43 us after the step at 67 % of the record after it.
+The other steps turn at most 69 % of the way through 4.5 us, and the releases at most 58 % of the way through
+2.4 us.
 
 In CI these benches cost about 4.9 ks of CPU for the six steps (1.9 ks of it the ss_cold 3.0 V step, the longest
 single run at about 32 minutes), 1.8 ks for the six releases and 0.6 ks for the six stress runs, and `model_step`
