@@ -6,8 +6,9 @@ ocarectifier load step from 40 uA to 10 mA
 
 * Run on past the lowest point. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA, so VOUT
 * sinks about 0.04 mV/us until the integrator has raised vea out of the shortest pulse, and turns about 9.4 us
-* after the step. Elsewhere VOUT turns within 2.8 us.
-.csparam step_stop={vdd < 1.14 ? (amp < 3.2 ? 14.5e-6 : 4.5e-6) : 4.5e-6}
+* after the step. Elsewhere VOUT turns within 2.8 us. A long record may run longer (record).
+.param record=0
+.csparam step_stop={max(record, vdd < 1.14 ? (amp < 3.2 ? 14.5e-6 : 4.5e-6) : 4.5e-6)}
 
 vsrc sa sb sin(0 {amp} {carrier})
 iload load 0 pwl(0 40u 0.5u 40u 0.6u 10m)

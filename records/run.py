@@ -14,6 +14,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Each record: bench, its parameters, and the figures that its table shows
 RECORDS = {
+    "step": (["--at", "amp=3.0", "--at", "record=12e-6"],
+             ["undershoot_mv", "lowest_us", "recovered_mv", "settle_us"]),
+    "release": (["--at", "amp=3.0", "--at", "record=8e-6"],
+                ["overshoot_mv", "vout_peak_v", "peak_us", "vea_low_v", "stopped_us"]),
     "light_long": (["--at", "amp=3.0"],
                    ["packets", "last_burst_packet_us", "late_packets", "packet_rate_per_us", "interval_min_us",
                     "interval_median_us", "interval_max_us", "vout_mean_v", "from_balance_mv", "ripple_mv",
