@@ -203,6 +203,27 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
        start from the current, the integrator's move and VOUT's offset.
      - The synthetic deficit record fails. ``reg`` at 3.0 V and 10 mA prints both figures at every corner and
        sample.
+   * - R25
+     - ``step`` ended 1.4 us after the edge while VOUT still fell, so ``step_undershoot`` understated the droop, and
+       ``settle_us`` = 0 came from a record that held neither the lowest point nor any recovery. ``model_step``
+       compared the two droops 1.4 us after the step.
+     - serious
+     - The step runs 4.5 us, and 14.5 us at ss_cold and 3.0 V, where the shortest gate pulse carries just under
+       10 mA and VOUT turns 9.4 us after the step. A record whose lowest point (the lowest mean over one carrier
+       period) falls in the last fifth of its span after the step fails. The undershoot is taken at the lowest
+       point, ``settle_us`` only from a record that holds it, and ``model_step`` compares the lowest points of the
+       model and of its transistor step.
+     - A synthetic step whose lowest point falls in the last tenth fails (tests/test_loadstep.py). ``step`` and
+       ``model_step`` at every corner.
+   * - R26
+     - No bench stepped the load down, and ``stress`` looked at two steady periods only, at 40 uA with no packet.
+       The worst pair was 3.53 V at ss_cold against 3.6 V.
+     - serious
+     - ``release`` steps 10 mA to 40 uA in 100 ns at 3.0 and 3.4 V and prints the overshoot, vea's lowest value and
+       the time to the first packet after the release, or the span without one when the record holds none. A row
+       holds the peak inside the output window (2.575 V). ``stress`` runs at 3.4 V from each load through the edge
+       to the other and keeps every node from 0.3 to 0.7 us.
+     - ``release`` and ``stress`` at every corner.
    * - R27
      - Every run started the ramp trim at 0.44 V, where the sawtooth settles at 0.337 V (ff_hot, 17.4 ns window)
        to 0.536 V (ss_cold, 13.8 ns), so the ff_hot windows were taken while the trim still acquired. Under mismatch

@@ -921,6 +921,32 @@ The operating points of the level search add about 10 to 30 s to each run. A run
 CPU a microsecond of carrier, down from 170 to 230 s before the consistent start, but still two to three times the
 50 s asked for.
 
+## Long records
+
+`make records` runs what CI cannot afford, at tt, ss_cold and ff_hot and 3.0 V, with the decks of CI and the
+configuration records/ocarectifier.toml: 40 uA for 40 us from a burst (benches/light_long.sp), the load step to
+12 us (14.5 us at ss_cold, where VOUT turns 9.4 us after the step) and the release to 8 us. It writes
+build/records/records.md, and the averaged model is judged against these records. Each figure below is from the
+schematic blocks with the extracted power stage.
+
+### 40 uA
+
+The 40 uA record starts as `reg` did at commit d4a8e72: vea 8 mV above the corner's skip threshold, so that the run
+opens on a burst, and the trim one step above the corner's fit. The figures after the burst are taken over the
+record's last 20 us, whole carrier periods, with the energy that the output capacitor takes or gives counted as
+output. The balance is the level search's `level_v`.
+
+| Corner | Packets in 40 us | Burst ends (us) | Packets in the last 20 us | Interval between packets (us) | Mean VOUT less balance (mV) | Ripple (mV) | Loss (mW) | Efficiency (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.12 | 5 | 3.8 to 3.9 | +0.16 | 0.24 | 0.78 | 10.9 | 4213 |
+| ss_cold | 6 | 0.09 | 3 | 6.5 to 6.6 | +0.12 | 0.40 | 0.76 | 11.8 | 3853 |
+| ff_hot | 16 | 0.23 | 10 | 0.8 to 2.3 | +0.07 | 0.66 | 1.01 | 11.7 | 4189 |
+
+After the burst the loop settles into single packets at a steady interval at tt and ss_cold, and at ff_hot, where
+the smallest packet is largest, into an interval that varies between 0.8 and 2.3 us. VOUT stays within 0.2 mV of
+its balance. At 40 uA the rectifier's own draw, most of it the control supply and the clock recovery, dominates, so
+the efficiency is about 11 %.
+
 ## Corner crossings
 
 The specification's corners pair slow transistors with cold, high-value passives and fast transistors with hot,
