@@ -944,8 +944,9 @@ output. The balance is the level search's `level_v`.
 
 After the burst the loop settles into single packets at a steady interval at tt and ss_cold, and at ff_hot, where
 the smallest packet is largest, into an interval that varies between 0.8 and 2.3 us. VOUT stays within 0.2 mV of
-its balance. At 40 uA the rectifier's own draw, most of it the control supply and the clock recovery, dominates, so
-the efficiency is about 11 %.
+its balance. At 40 uA the rectifier's own loss of 0.76 to 1.01 mW, of which the 1.2 V control supply takes
+about 0.27 mW at tt (`reg`), dominates the 0.1 mW delivered, so the efficiency is about 11 %. The rest of the
+loss was not split here.
 
 ## Corner crossings
 
