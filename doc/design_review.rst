@@ -208,9 +208,9 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
        ``settle_us`` = 0 came from a record that held neither the lowest point nor any recovery. ``model_step``
        compared the two droops 1.4 us after the step.
      - serious
-     - The step runs 4.5 us, and 14.5 us at ss_cold and 3.0 V, where the shortest gate pulse carries just under
-       10 mA and VOUT turns 9.4 us after the step. A record whose lowest point (the lowest mean over one carrier
-       period) falls in the last fifth of its span after the step fails. The undershoot is taken at the lowest
+     - The step runs 4.5 us at 3.4 V, 5.5 us at 3.0 V and 14.5 us at ss_cold and 3.0 V, where the shortest gate
+       pulse carries just under 10 mA and VOUT turns 9.4 us after the step. A record whose lowest point (the lowest
+       mean over one carrier period) falls in the last fifth of its span after the step fails. The undershoot is taken at the lowest
        point, ``settle_us`` only from a record that holds it, and ``model_step`` compares the lowest points of the
        model and of its transistor step.
      - A synthetic step whose lowest point falls in the last tenth fails (tests/test_loadstep.py). ``step`` and

@@ -731,7 +731,7 @@ record that does not hold what its figures describe.
 
 | Bench | Start | Edge | Record | Prints |
 |---|---|---|---|---|
-| `step` | 40 uA, vea 8 mV above the corner's skip threshold | to 10 mA at 0.5 us | 4.5 us, 14.5 us at ss_cold and 3.0 V | undershoot_mv, lowest_us, recovered_mv, settle_us |
+| `step` | 40 uA, vea 8 mV above the corner's skip threshold | to 10 mA at 0.5 us | 4.5 us at 3.4 V, 5.5 us at 3.0 V, 14.5 us at ss_cold and 3.0 V | undershoot_mv, lowest_us, recovered_mv, settle_us |
 | `release` | 10 mA, vea at the corner's fit | to 40 uA at 0.4 us | 2.4 us | overshoot_mv, vout_peak_v, peak_us, vea_low_v, vea_low_us, stopped_us, first_packet_us or no_packet_for_us |
 | `stress` | 40 uA or 10 mA, at 3.4 V | to the other load at 0.45 us | 0.7 us, every node saved from 0.3 us | vpair_max_v |
 
@@ -796,6 +796,10 @@ runs its transistor step 2.6 us longer at each corner (about 1.1 ks for the thre
 0.45 us stress runs before, that is about 6.7 ks more, or 14 minutes on 8 cores. These are estimates from the runs
 above at about 130 s a microsecond, not from a CI run.
 
+- **The start above the skip threshold moved the lowest point later.** With the burst-then-skip start at 40 uA
+  (Whole circuit), vea stands below the skip threshold when the load steps, and at tt and 3.0 V the lowest point
+  came 3.16 us after the step, 79 % of the way through the 4.5 us record (5.55 mV down, commit 301ad0c). The
+  3.0 V steps now run 5.5 us.
 - **The step ended while VOUT still fell.** The first `step` ran to 1.9 us, 1.4 us after the step, and took the
   undershoot as the droop up to then and settle_us from a record that held neither the lowest point nor any
   recovery. Fix: the record runs past the lowest point, and the rule above fails it otherwise.
