@@ -952,6 +952,32 @@ its balance. At 40 uA the rectifier's own loss of 0.76 to 1.01 mW, of which the 
 about 0.27 mW at tt (`reg`), dominates the 0.1 mW delivered, so the efficiency is about 11 %. The rest of the
 loss was not split here.
 
+### Load step and release
+
+Both start from the fits, as `step` and `release` do in CI (commit 4414324): the step at 40 uA with vea 8 mV above
+the corner's skip threshold, so that a burst and skipped half-cycles come before the step, and the release at 10 mA.
+
+| Step to 10 mA, 3.0 V | Record (us) | Undershoot (mV) | Lowest point after the step (us) | Back from it by the end (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 12 | 5.55 | 3.16 | 3.71 | 1751 |
+| ss_cold | 14.5 | no lowest point in the record | | | 2024 |
+| ff_hot | 12 | 5.58 | 2.49 | 4.79 | 1704 |
+
+At ss_cold VOUT fell 1.2 mV within 0.4 us of the step and then kept sinking at about 0.01 mV/us, 2.6 mV below its
+level at 14.5 us, while the integrator raised vea from 0.117 to 0.145 V at about 2 mV/us. The shortest gate pulse
+carries just under 10 mA there (see Load edges), and vea started 7 mV lower than in the runs of commit 311e251,
+whose 40 uA start held vea at vbase with no burst, so it has further to go. This record stands open in
+`signoff/pending` under both step rows.
+
+| Release to 40 uA, 3.0 V, 8 us | Overshoot (mV) | Peak (V) | Peak after the release (us) | Conduction stops after (us) | vea's lowest (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 7.53 | 2.5128 | 1.01 | 1.00 | 0.058 | 960 |
+| ss_cold | 5.84 | 2.5109 | 0.64 | 0.64 | 0.088 | 806 |
+| ff_hot | 7.70 | 2.515 | 1.08 | 1.08 | 0.034 | 932 |
+
+No release record holds a packet after conduction stops: 7.57 us later VOUT still stood above its level and vea
+still fell, at its lowest at the end of every record.
+
 ## Corner crossings
 
 The specification's corners pair slow transistors with cold, high-value passives and fast transistors with hot,
