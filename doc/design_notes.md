@@ -966,7 +966,7 @@ the corner's skip threshold, so that a burst and skipped half-cycles come before
 At ss_cold VOUT fell 1.2 mV within 0.5 us of the step and then kept sinking at about 0.01 mV/us, to 2.6 mV below
 its level at 14.5 us, while the integrator raised vea from 0.125 V (1 us after the step) to 0.145 V at about
 1.5 mV/us. The shortest gate pulse carries just under 10 mA there (see Load edges), so only the integrator moves
-the loop. The burst had left VOUT 0.9 mV above its balance (2.5051 V) when the load stepped, so VOUT stood only 1
+the loop. The burst had left VOUT 0.9 mV above its balance (2.5051 V) when the load stepped, so VOUT stood only 0.3
 to 1.6 mV below the balance afterwards, and the integrator, which moves vea by about 1.2 mV/us for each mV of VOUT
 error, climbed half as fast as in the run of commit 311e251, whose 40 uA start held vea at vbase with no burst and
 which turned 9.4 us after the step, 3.9 mV down. This record stands open in `signoff/pending` under both step rows.
