@@ -376,7 +376,7 @@ def step_load(t, at=0.5e-6):
 
 
 def model_step_run(folder, plant, amp_model, vea_start, stop):
-    """The model's step, started as the transistor bench starts: vout at its level, vea at the ramp base."""
+    """The model's step from vout at its level and vea at vea_start, the transistors' vea before the step."""
     times, vouts, _ = model.simulate(plant, amp_model, COUT, step_load, stop, 2.5, vea_start)
     table = np.column_stack([times, vouts, [step_load(t) for t in times]])
     folder = Path(folder)
@@ -392,10 +392,15 @@ def step(folder):
     say(f"transistor step: {cpu:.0f} s CPU")
     measured = loadstep.step(run_folder)
 
-    # Run the model over the same span, from vea at vbase as the bench's operating point finds it, before the
-    # resets lift it
-    stop = read_table(run_folder / "step.dat", ("v(vout)",))["time"][-1]
-    start = need(figures, "skip_threshold", "vbase_rest_v")
+    # Run the model over the same span, from the vea at which the transistors stand in the carrier period before
+    # the load edge. Their run opens on a burst that ends with vea below the skip threshold, which the model's start
+    # at rest does not reproduce.
+    table = read_table(run_folder / "step.dat", ("v(vout)", "i(vload)", "v(xdut.vea)"))
+    stop = table["time"][-1]
+    edge = loadstep.load_edge(table["time"], table["i(vload)"], rising=True)
+    before = window(table, edge - 1 / CARRIER, edge)
+    start = average(before["time"], before["v(xdut.vea)"])
+    say(f"transistor step: vea {start:.4f} V in the carrier period before the step")
     predicted = loadstep.step(model_step_run(Path(folder) / "model_step", plant, amp_model, start, stop))
     for source, values in (("transistor step", measured), ("model step", predicted)):
         say(f"{source}: lowest point {values['undershoot_mv']:.2f} mV down, {values['lowest_us']:.2f} us after the "
