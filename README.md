@@ -42,63 +42,70 @@ that the ramp reaches its top, and it raises light while any of the last 16 half
 
 ## Results
 
-The figures come from the run of `signoff run` on both configurations that `.ci/run` made of commit 7d99d77 in a
-clean clone with an empty HOME on 2026-12-21. That is the first run with the finished control logic in the whole
-circuit. Its spec check took 1739 s on 8 cores, shared with datasheet runs outside CI. The `.ci/run` of commit
-fa083d6, with the same circuits and the open row below in `signoff/pending`, gave the same figures, ended
-SIGNOFF OPEN for ocarectifier and SIGNOFF PASS for power_stage, and took 2451 s on 8 cores (spec check 1574 s). The model rows come from the
-averaged model, fitted at each corner to its own transistor runs, and the logic rows from Icarus and the stock flow.
-Every whole-circuit figure simulates the drawn power stage, extracted with its wiring capacitance (`make layout
-pex`), the other blocks as schematic netlists, the control logic's gating as the routed netlist's kit cells, and its
-hold-off and skip history in Verilator through d_cosim. signoff's own table calls such mixed runs "schematic". The
-block figures are from the schematics, except `stage_off`, which the power stage's own configuration runs on the
+The figures come from the run of `signoff run` that `.ci/run` made of commit 21c31ce in a clean clone with an empty
+HOME on 2026-12-22. That run ended SIGNOFF FAIL for ocarectifier: the model's step undershoot (below) was missed,
+and three rows had runs without a value, which stand open in `signoff/pending`. Its spec check took 3445 s on 8
+cores, so `.ci/run` is well over its 60 minutes (Design notes, CPU time). The model rows come from the averaged
+model, fitted at each corner to its own transistor runs, and the logic rows from Icarus and the stock flow. Every
+whole-circuit figure simulates the drawn power stage, extracted with its wiring capacitance (`make layout pex`), the
+other blocks as schematic netlists, the control logic's gating as the routed netlist's kit cells, and its hold-off
+and skip history in Verilator through d_cosim. signoff's own table calls such mixed runs "schematic". The block
+figures are from the schematics, except `stage_off`, which the power stage's own configuration runs on the
 extracted layout.
+
+Every whole-circuit window must show the loop acting. A 40 uA window opens on a burst of packets and must hold
+skipped half-cycles after it. A 10 mA window must deliver its load within 1 mA (one packet over the window where
+half-cycles are skipped) with vea at least 20 mV below its clamp. The ramp trim must move by no more than two of
+its steps over the window. Each run first finds its own trim and vea in a short run (Design notes, Whole circuit).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5065 V | tt | met |
-| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5065 to 2.5083 V | all | met |
-| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5053 to 2.5082 V | all | met |
-| Output under mismatch, 4 samples | 2.425 to 2.575 V | 2.5086 to 2.5188 V in 46 of 48 runs | all | open, 2 runs gave no value |
-| Step undershoot, 40 uA to 10 mA | at most 120 mV | 3.6 to 7.3 mV | all | met |
-| Step settling within 25 mV | at most 10 us | 0 us (never left the band) | all | met |
-| Efficiency at 3.3 V and 10 mA | at least 70 % | 82.4 % tt, 80.8 % ss_cold, 81.9 % ff_hot | all | met |
+| Output at 3.3 V and 10 mA, tt | 2.425 to 2.575 V | 2.5053 V | tt | met |
+| Output at 3.3 V and 10 mA, every corner | 2.425 to 2.575 V | 2.5048 to 2.5073 V | all | met |
+| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5048 to 2.5085 V | all | met |
+| Output under mismatch, 4 samples | 2.425 to 2.575 V | 2.5095 to 2.5193 V in 45 of 48 runs | all | open, 3 runs gave no value |
+| Balanced level under mismatch, 30 samples, mean and 3 sigma | 2.425 to 2.575 V | 2.4814 to 2.5344 V | all | met |
+| Step undershoot, 40 uA to 10 mA | at most 120 mV | 1.97 to 5.58 mV in 4 of 6 runs | all | open, the two ss_cold runs hold no lowest point |
+| Step settling within 25 mV | at most 10 us | 0 us (never left the band) in 4 of 6 runs | all | open, as above |
+| Peak after a release from 10 mA to 40 uA | at most 2.575 V | 2.5051 to 2.5150 V | all | met |
+| Efficiency at 3.3 V and 10 mA | at least 70 % | 81.7 % tt, 80.5 % ss_cold, 81.1 % ff_hot | all | met |
 | Efficiency, stretch | at least 80 % | same | all | met |
-| Line regulation, 3.0 to 3.4 V at 10 mA | at most 40 mV | 0.69 mV tt, 0.44 mV ss_cold, 0.50 mV ff_hot | all | met |
-| Control power, tt | at most 500 uW | 259 to 286 uW | tt | met |
-| Device stress at 3.4 V | at most 3.6 V | 3.47 to 3.52 V | all | met |
+| Line regulation, amplitude ramped from 3.0 to 3.4 V at 10 mA | at most 40 mV | 2.18 mV tt, 2.50 mV ss_cold, 0.98 mV ff_hot | all | met |
+| Control power, tt | at most 500 uW | 264 to 286 uW | tt | met |
+| Rectifier loss at 40 uA | at most 1.5 mW | 0.76 to 1.19 mW | all | met |
+| Device stress at 3.4 V, through the step and the release | at most 3.6 V | 3.46 to 3.53 V | all | met |
 | Error amplifier phase margin | at least 45 deg | 63.9 to 78.8 deg | all | met |
 | Bias phase margin | at least 45 deg | 79.7 to 80.2 deg | all | met |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 to 2.37 us | all | met |
 | Loop phase margin at 40 uA, model | at least 45 deg | 64.2 tt, 63.5 ss_cold, 55.4 ff_hot | all | met |
 | Loop phase margin at 10 mA, model | at least 45 deg | 77.9 tt, 89.7 ss_cold, 70.3 ff_hot | all | met |
 | Model against the open-loop sweep | at most 5 % | 0.126 tt, 0.156 ss_cold, 0.054 ff_hot | all | met |
-| Model against transistors, step undershoot | at most 20 % | 1.0 tt, 3.6 ss_cold, 5.7 ff_hot | all | met |
+| Model against transistors, step undershoot | at most 20 % | 82 tt, 223 ss_cold, 129 ff_hot | all | missed, see below |
 | Logic testbench failures and unknown bits after reset | 0 | 0 and 0 | RTL and routed gating | met |
 | Logic route violations | 0 | 0 | stock flow | met |
 | Logic slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.137 and 0.122 ns | stock flow | met |
 
-Two of the 48 mismatch runs gave no figure: at ss_cold, 3.0 V, 40 uA, sample 2 the level search's operating point
-failed, and at ss_cold, 3.4 V, 10 mA, sample 1, where 10 mA is served by skipping half-cycles, the window drifted
-2.03 mV against the settling test's 2 mV. The row stands open in `signoff/pending` with that reason. The four
-planted faults are all caught: the integrator capacitor at a tenth brings the loop margin at 40 uA down to 19.3 to
-24.3 deg.
+The model's step undershoot was missed because the transistor step now starts from a burst that leaves vea just
+below the skip threshold, while the model still started at rest with vea at the ramp base. The model now starts
+from the transistors' vea before the step (commit 6427148), which `signoff sim` ran at every corner after
+that CI run (Design notes, Averaged model). No `.ci/run` has been made since.
 
-Since that run, `line` ramps the amplitude from 3.0 to 3.4 V within one record, where it compared two runs before.
-Run with `signoff sim`, it gave 2.60 mV at tt, 2.88 mV at ss_cold and 0.73 mV at ff_hot, with VOUT moving at most
-6.5 mV during the ramp (Design notes, Line regulation). The balanced level of the level search's operating point has a row of
-its own over 30 mismatch samples a corner: its mean plus and minus 3 sigma lies within 2.4809 to 2.5344 V, and at
-ss_cold one sample found no operating point, which stands open in `signoff/pending`.
+The three mismatch runs without a value are at ff_hot, 3.0 V and 40 uA (samples 2 and 4), where the first run
+that finds the sample's skip threshold is served by the conduction angle rather than by skipping, and at ss_cold,
+3.0 V and 10 mA (sample 1), whose trim settles 45 mV above the corner's fit. At ss_cold the two steps hold no lowest
+point: at 3.0 V VOUT still sinks 0.01 mV/us at the end of the 14.5 us record, 2.6 mV down, because the shortest gate
+pulse carries just under 10 mA there, and at 3.4 V VOUT only dithers within 0.5 mV of its level. The reasons stand
+in `signoff/pending`.
 
 The project's own rows on the blocks hold as well, the sawtooth's trim settling included (at most 28
-half-cycles, at ff_hot with the 17.4 ns window, against 30). The rectifier's own loss at 40 uA is 0.74 to 1.15 mW
-(limit 1.5 mW). With both PFETs off, the drawn power stage passes 0.004 to 0.89 uA into VOUT at 3.4 V (limit
-20 uA). Clock recovery trips within -8.8 to +6.9 mV of VOUT over 8 mismatch samples at each corner (limit 15 mV).
-The control power leaves out the hold-off register and the skip counters, which run in Verilator. The stock
-flow's power report (`make logic-flow`, with its default switching activities) gives 8.6 uW for the whole
-logic at its slow corner. Every open item is listed in
-`signoff/pending` with its reason, and doc/design_notes.md gives the block figures, the design failures met on the
-way, the convergence study, the CPU times and the corner crossings.
+half-cycles, at ff_hot with the 17.4 ns window, against 30). With both PFETs off, the drawn power stage passes
+0.004 to 0.89 uA into VOUT at 3.4 V (limit 20 uA). Clock recovery trips within -8.8 to +6.9 mV of VOUT over 8
+mismatch samples at each corner (limit 15 mV). The control power leaves out the hold-off register and the skip
+counters, which run in Verilator. The stock flow's power report (`make logic-flow`, with its default switching
+activities) gives 8.6 uW for the whole logic at its slow corner. Long records outside CI (`make records`) show the
+loop at 40 uA over 40 us, the step to 12 us and the release to 8 us (Design notes, Long records). Every open item is
+listed in `signoff/pending` with its reason, and doc/design_notes.md gives the block figures, the design failures
+met on the way, the convergence study, the CPU times and the corner crossings.
 
 ## Layout
 
