@@ -88,7 +88,7 @@ simulated yet (signoff/pending, startup_hold_off).
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made of commit 7d99d77 in a clean clone with an
+Every figure below comes from the `signoff run` that `.ci/run` made of commit 21c31ce in a clean clone with an
 empty HOME, unless its row names another run. signoff runs each row at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 125 C, best-case), and with mismatch where
 the row asks for samples. The view tells what was simulated:
@@ -101,21 +101,22 @@ the row asks for samples. The view tells what was simulated:
 
 | Row | Limit | Min | tt | Max | View |
 |---|---|---|---|---|---|
-| Output at 3.3 V and 10 mA | 2.425 to 2.575 V | 2.5065 | 2.5065 | 2.5083 | extracted power stage |
-| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5053 | 2.5056 to 2.5064 | 2.5082 | extracted power stage |
-| Output under mismatch, 4 samples a corner, 46 of 48 runs (2 gave no figure, open) | 2.425 to 2.575 V | 2.5086 | | 2.5188 | extracted power stage |
-| Undershoot at the lowest point, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V, runs of the design notes' Load edges | at most 120 mV | 3.87 | 7.17 and 3.96 | 7.95 | extracted power stage |
-| Time to stay within 25 mV after the step | at most 10 us | 0 | 0 | 0 | extracted power stage |
-| Efficiency at 3.3 V and 10 mA, control supply counted | at least 70 % (80 % stretch) | 80.8 | 82.4 | 82.4 | extracted power stage |
-| Output change as the amplitude ramps from 3.0 to 3.4 V in 1 us at 10 mA (runs of `signoff sim` at commit 6a81a2f, design notes, Line regulation) | at most 40 mV | 0.73 | 2.60 | 2.88 | extracted power stage |
-| Largest excursion of the output during that ramp (same runs) | | 5.64 | 6.46 | 6.46 | extracted power stage |
-| Control power, gate drive excluded, tt | at most 500 uW | 259 | 259 to 286 | 286 | extracted power stage |
-| Largest voltage across any device terminal pair, 3.4 V | at most 3.6 V | 3.47 | 3.47 and 3.50 | 3.52 | extracted power stage |
-| Rectifier loss at 40 uA | at most 1.5 mW | 0.74 | 0.75 and 0.92 | 1.15 | extracted power stage |
+| Output at 3.3 V and 10 mA | 2.425 to 2.575 V | 2.5048 | 2.5053 | 2.5073 | extracted power stage |
+| Output at 40 uA and 10 mA, 3.0 and 3.4 V | 2.425 to 2.575 V | 2.5048 | 2.5052 to 2.5063 | 2.5085 | extracted power stage |
+| Output under mismatch, 4 samples a corner, 45 of 48 runs (3 gave no figure, open) | 2.425 to 2.575 V | 2.5095 | | 2.5193 | extracted power stage |
+| Undershoot at the lowest point, 40 uA to 10 mA in 100 ns, 3.0 and 3.4 V, 4 of 6 runs (the two at ss_cold hold no lowest point, open) | at most 120 mV | 1.97 | 5.55 and 1.97 | 5.58 | extracted power stage |
+| Time to stay within 25 mV after the step, same runs | at most 10 us | 0 | 0 | 0 | extracted power stage |
+| Peak output after a release from 10 mA to 40 uA in 100 ns, 3.0 and 3.4 V | at most 2.575 V | 2.5051 | 2.5128 and 2.5074 | 2.5150 | extracted power stage |
+| Efficiency at 3.3 V and 10 mA, control supply counted | at least 70 % (80 % stretch) | 80.5 | 81.7 | 81.7 | extracted power stage |
+| Output change as the amplitude ramps from 3.0 to 3.4 V in 1 us at 10 mA | at most 40 mV | 0.98 | 2.18 | 2.50 | extracted power stage |
+| Largest excursion of the output during that ramp | | 4.59 | 4.80 | 4.88 | extracted power stage |
+| Control power, gate drive excluded, tt | at most 500 uW | 264 | 264 to 286 | 286 | extracted power stage |
+| Largest voltage across any device terminal pair, 3.4 V, through the step and the release | at most 3.6 V | 3.46 | 3.46 and 3.50 | 3.53 | extracted power stage |
+| Rectifier loss at 40 uA, scaled from the burst to the load | at most 1.5 mW | 0.76 | 0.87 and 0.94 | 1.19 | extracted power stage |
 | Loop phase margin at 40 uA | at least 45 deg | 55.4 | 64.2 | 64.2 | model |
 | Loop phase margin at 10 mA | at least 45 deg | 70.3 | 77.9 | 89.7 | model |
 | Model against the open-loop sweep, worst error | at most 5 % | 0.054 | 0.126 | 0.156 | model |
-| Model against transistors, step undershoot (tt at the lowest points, from the design notes' Averaged model; ss_cold and ff_hot compared 1.4 us after the step) | at most 20 % | 1.0 | 0.49 | 5.7 | model |
+| Model against transistors, step undershoot at the lowest points (missed: the model started at rest, fixed after this run) | at most 20 % | 82 | 82 | 223 | model |
 | Error amplifier phase margin in its network | at least 45 deg | 63.9 | 71.2 | 78.8 | schematic |
 | Bias loop phase margin | at least 45 deg | 79.7 | 79.7 | 80.2 | schematic |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 | 1.46 | 2.37 | schematic |
