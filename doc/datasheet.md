@@ -162,9 +162,8 @@ No pair of terminals of any device may see more than 3.6 V. The closest case is 
 gate and driver sit at vmax while its terminal is clamped just below ground. The stress bench checks every pair
 of terminals of every device at 3.4 V, the extracted wiring capacitors of the power stage included, over two
 carrier periods at one load, a 100 ns edge to the other load and two periods after it (40 uA to 10 mA, and 10 mA
-to 40 uA). The worst pair was 3.47 to 3.52 V over the corners in the CI run of commit 7d99d77, which looked at
-two steady periods. Through the edges it is 3.496 V (step) and 3.470 V (release) at tt, and 3.510 V (step) at
-ff_hot, in the runs of the design notes' Load edges. At ss_cold it is the well resistor of the B clock-recovery comparator, between its well, which
+to 40 uA). The worst pair is 3.46 to 3.53 V over the corners and both edges: 3.496 V (step) and 3.459 V (release)
+at tt, 3.526 and 3.525 V at ss_cold, 3.510 and 3.465 V at ff_hot. At ss_cold it is the well resistor of the B clock-recovery comparator, between its well, which
 follows the terminal, and ground (3.52 V). At tt and ff_hot it is the extracted wiring capacitance between a gate
 command (ga or gb) and its terminal, which it crosses in the layout (3.47 to 3.51 V). The gate commands come
 straight from the logic's flops, so the terminal's edge kicks them a little below ground. No MOS terminal pair
@@ -250,9 +249,10 @@ the window holds no packet, and only a bound from the measured loss can be given
 
 ![Load step on transistors](step_response.png)
 
-After the load step VOUT keeps falling slowly for up to 2.8 us while the integral path raises vea, so the lowest
-VOUT comes well after the step. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA, and VOUT
-sinks about 0.04 mV/us until it turns 9.4 us after the step, 3.9 mV down.
+After the load step VOUT keeps falling slowly for up to 3.2 us (tt, 3.0 V) while the integral path raises vea, so
+the lowest VOUT comes well after the step. At ss_cold and 3.0 V the shortest gate pulse carries just under 10 mA,
+so only the integrator moves the loop, and VOUT still sank about 0.01 mV/us 14 us after the step, 2.6 mV down. The
+plot is from the run of commit 7a47eab and was not drawn again.
 
 ![Load step, model and transistors](step_model.png)
 
