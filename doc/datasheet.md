@@ -163,9 +163,9 @@ gate and driver sit at vmax while its terminal is clamped just below ground. The
 of terminals of every device at 3.4 V, the extracted wiring capacitors of the power stage included, over two
 carrier periods at one load, a 100 ns edge to the other load and two periods after it (40 uA to 10 mA, and 10 mA
 to 40 uA). The worst pair is 3.46 to 3.53 V over the corners and both edges: 3.496 V (step) and 3.459 V (release)
-at tt, 3.526 and 3.525 V at ss_cold, 3.510 and 3.465 V at ff_hot. At ss_cold it is the well resistor of the B clock-recovery comparator, between its well, which
-follows the terminal, and ground (3.52 V). At tt and ff_hot it is the extracted wiring capacitance between a gate
-command (ga or gb) and its terminal, which it crosses in the layout (3.47 to 3.51 V). The gate commands come
+at tt, 3.526 and 3.525 V at ss_cold, 3.510 and 3.465 V at ff_hot. At ss_cold it is the well resistor of the A
+clock-recovery comparator, between its well, which follows the terminal, and ground. At tt and ff_hot it is the
+extracted wiring capacitance between a gate command (ga or gb) and its terminal, which it crosses in the layout. The gate commands come
 straight from the logic's flops, so the terminal's edge kicks them a little below ground. No MOS terminal pair
 comes closer.
 
