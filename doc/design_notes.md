@@ -926,11 +926,29 @@ The operating points of the level search add about 10 to 30 s to each run. A run
 CPU a microsecond of carrier, down from 170 to 230 s before the consistent start, but still two to three times the
 50 s asked for.
 
+From the `.ci/run` of commit 21c31ce in a clean clone (ngspice's transient analysis time summed over a run's first
+run and the run measured, one thread each, on 8 cores; 4369 s of wall time for the whole CI run, 3445 s of it the
+spec check):
+
+| Bench | Carrier time a run | CPU time a run | Runs | CPU in all |
+|---|---|---|---|---|
+| reg, 10 mA | 0.45 us first run (0.75 us skip-served) and 0.55 us | 114 to 168 s | 33 | 4442 s |
+| reg, 40 uA | 0.45 us first run and 0.5 us | 85 to 128 s | 30 | 3104 s |
+| step | 4.5, 5.5 or 14.5 us | 510 to 2440 s | 6 | 5820 s |
+| release | 2.4 us | 263 to 332 s | 6 | 1826 s |
+| line | 0.45 us first run and 8.15 us | 1432 to 1753 s | 3 | 4927 s |
+| stress | 0.7 us, every node saved | 136 to 247 s | 6 | 987 s |
+
+The whole-circuit benches took about 21 ks of CPU, the model benches most of the rest, and the planted faults
+790 s of wall time, so the CI run is 13 minutes over its 60 (signoff/pending, ci_wall_time). signoff queued the
+runs in the order of the specification's rows, so the longest single run, the ss_cold step at about 40 minutes
+under load, started only after the 63 `reg` runs.
+
 ## Long records
 
 `make records` runs what CI cannot afford, at tt, ss_cold and ff_hot and 3.0 V, with the decks of CI and the
 configuration records/ocarectifier.toml: 40 uA for 40 us from a burst (benches/light_long.sp), the load step to
-12 us (14.5 us at ss_cold, where VOUT turns 9.4 us after the step) and the release to 8 us. It writes
+12 us (14.5 us at ss_cold, as in CI) and the release to 8 us. It writes
 build/records/records.md, and the averaged model is judged against these records. Each figure below is from the
 schematic blocks with the extracted power stage.
 
