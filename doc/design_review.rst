@@ -188,7 +188,8 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
      - serious
      - A first run at 5 mA, which the smallest packets serve with skipped half-cycles, finds the sample's own
        threshold, and the run measured starts vea 8 mV above it, so the window opens on a burst of packets that the
-       loop ends. A window at a load below 1 mA fails without packets and half-cycles skipped after them. Its loss
+       loop ends. At ff_hot and 3.0 V the smallest packet carries only about 4.9 mA, so 5 mA is served by the
+       conduction angle there, and two mismatch samples burst too long (open in ``signoff/pending``). A window at a load below 1 mA fails without packets and half-cycles skipped after them. Its loss
        is scaled from the burst to the load's packet rate.
      - ``reg`` at 40 uA prints ``packets`` and ``skipped_after_burst`` at every corner and sample. The synthetic
        40 uA records without a packet, or without a skip after it, fail (tests/test_measure.py).
