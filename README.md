@@ -87,8 +87,9 @@ its steps over the window. Each run first finds its own trim and vea in a short 
 
 The model's step undershoot was missed because the transistor step now starts from a burst that leaves vea just
 below the skip threshold, while the model still started at rest with vea at the ramp base. The model now starts
-from the transistors' vea before the step (commit 6427148), which `signoff sim` ran at every corner after
-that CI run (Design notes, Averaged model). No `.ci/run` has been made since.
+from the transistors' vea before the step (commit 6427148). `signoff sim` of `model_step` at that commit gave
+1.18 % at tt, 0.45 % at ss_cold and 12.88 % at ff_hot (Design notes, Averaged model). No `.ci/run` has been made
+since.
 
 The three mismatch runs without a value are at ff_hot, 3.0 V and 40 uA (samples 2 and 4), where the first run
 that finds the sample's skip threshold is served by the conduction angle rather than by skipping, and at ss_cold,

@@ -116,7 +116,7 @@ the row asks for samples. The view tells what was simulated:
 | Loop phase margin at 40 uA | at least 45 deg | 55.4 | 64.2 | 64.2 | model |
 | Loop phase margin at 10 mA | at least 45 deg | 70.3 | 77.9 | 89.7 | model |
 | Model against the open-loop sweep, worst error | at most 5 % | 0.054 | 0.126 | 0.156 | model |
-| Model against transistors, step undershoot at the lowest points (missed: the model started at rest, fixed after this run) | at most 20 % | 82 | 82 | 223 | model |
+| Model against transistors, step undershoot at the lowest points (missed in this run, where the model started at rest; from the transistors' vea before the step, `signoff sim` at commit 6427148 gave 0.45 to 12.88 %, 1.18 % at tt) | at most 20 % | 82 | 82 | 223 | model |
 | Error amplifier phase margin in its network | at least 45 deg | 63.9 | 71.2 | 78.8 | schematic |
 | Bias loop phase margin | at least 45 deg | 79.7 | 79.7 | 80.2 | schematic |
 | Bias start-up from a 1 us supply ramp | at most 10 us | 0.97 | 1.46 | 2.37 | schematic |

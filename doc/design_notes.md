@@ -288,7 +288,7 @@ runs of the whole circuit with vea held (benches/openloop.sp, 10 nF on VOUT, 125
 | with both changes, point 1 at tt moved +4.1 mV against 5.2 mV after 0.8 us free | its balance, 30 mV above the pair, lay 12 mV below the free level, and at tt a level closes in with about 0.4 us | run each level free for 1.1 us |
 | `model_step` 22.75 % off at tt once the finished logic ran and the trim started at its settled value (ss_cold 3.63 %, ff_hot 2.94 %); the transistor VOUT still fell 1 mV a microsecond 1.4 us after the step, while the model's had turned | the model took every packet up to 20 mV above the skip threshold as the shortest pulse at the full Rs (10.6 mA at tt), but on transistors the current rises from 8.3 mA at 5 mV above the threshold to 10.6 mA at 20 mV, so vea must climb further before the rectifier carries 10 mA | a first try, the low point 5 mV above the threshold, gave 10.98 % at tt but 28.04 % at ff_hot; the fit now takes the shortest conduction from a third point, with points 5 and 20 mV above the threshold |
 | `model_step` stopped at ss_cold in the CI run of commit b6c3296 | its low point asked for the vea of 12 mA, and at ss_cold the smallest packet already carries about 13 mA | take the low point 20 mV above the skip threshold |
-| `model_step` 82 % (tt), 223 % (ss_cold) and 129 % (ff_hot) off in the `.ci/run` of commit 21c31ce, the transistors 2.43, 1.16 and 2.58 mV down, the model 4.42, 3.73 and 5.90 mV | the transistor step now starts at 40 uA with a burst that leaves vea just below the skip threshold when the load steps, while the model still started at rest with vea at the ramp base, 12 to 23 mV lower, so it had further to climb | the model starts from the transistors' mean vea over the carrier period before the load edge |
+| `model_step` 82 % (tt), 223 % (ss_cold) and 129 % (ff_hot) off in the `.ci/run` of commit 21c31ce, the transistors 2.43, 1.16 and 2.58 mV down, the model 4.42, 3.73 and 5.90 mV | the transistor step now starts at 40 uA with a burst that leaves vea just below the skip threshold when the load steps, while the model still started at rest with vea at the ramp base, 12 to 23 mV lower, so it had further to climb | the model starts from the transistors' mean vea over the carrier period before the load edge: 1.18 % (tt), 0.45 % (ss_cold) and 12.88 % (ff_hot), `signoff sim signoff/ocarectifier.toml model_step` at commit 6427148; at ff_hot the model falls 2.91 mV against 2.58 mV |
 
 Each figure below comes from the model fitted at its own corner to transistor runs of the schematic blocks with
 the extracted power stage (`make layout pex`) and the finished logic, made by
