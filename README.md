@@ -132,6 +132,7 @@ open items in `signoff/pending`.
     make test     # build, pytest, the power stage layout and its extraction, the logic's flow, then signoff run on every configuration
     make logic-sim logic-flow   # the control logic's Icarus benches, and the stock OpenROAD flow
     make curves   # datasheet curves over load and amplitude at tt, outside CI; see doc/design_notes.md, Datasheet curves
+    make records  # long whole-circuit records at tt, ss_cold and ff_hot, outside CI; see doc/design_notes.md, Long records
 
 CI runs `.ci/run`, which installs the packages, runs `make test` and prints `signoff/pending`.
 
@@ -149,5 +150,6 @@ CI runs `.ci/run`, which installs the packages, runs `make test` and prints `sig
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn power stage), the locked limits and the open items |
 | crossings/ | block benches at the crossings of the specification's ranges, outside CI (`make crossings`) |
 | curves/ | the datasheet runs at tt, outside CI: curves over load and amplitude, the loss split and the load step (`make curves`, `make losses`, `make step`) |
+| records/ | the long whole-circuit records at tt, ss_cold and ff_hot, outside CI: 40 uA for 40 us, the step to 12 us and the release to 8 us (`make records`) |
 | tests/faults/ | planted faults, each a patch that sign-off applies to a copy |
 | doc/ | design notes, the design review, the power stage's layout picture and the datasheet plots (`make plots`) |
