@@ -105,12 +105,6 @@ def half_cycles(time, windows, gates, level):
     return sorted(found)
 
 
-def gating(time, windows, gates, level):
-    """Count the half-cycles: (windows, conducting, ended by the window's own end)."""
-    found = half_cycles(time, windows, gates, level)
-    return len(found), sum(conducted for _, conducted, _ in found), sum(ended for _, _, ended in found)
-
-
 def skipped_after_first_packet(found):
     """Half-cycles skipped after the first one that conducted; zero when none conducted."""
     conducted = [flag for _, flag, _ in found]

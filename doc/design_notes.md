@@ -741,7 +741,7 @@ ripple cannot move it along a flat bottom. A record whose turning point falls in
 recorded after the edge fails, since VOUT may still be moving there. The undershoot and the peak are taken from
 VOUT itself, ripple included. `step` also fails when the mean of its last 0.2 us lies more than 25 mV from the
 level before the step, and only then takes settle_us against that level. `release` lists every window of the
-recovered clocks as conducting or skipped (`measure.half_cycles`, from which `measure.gating` counts). It fails
+recovered clocks as conducting or skipped (`measure.half_cycles`, from which `reg` counts too). It fails
 when no half-cycle conducts before the release, and takes conduction as stopped at the first of four skipped
 half-cycles in a row. When no half-cycle conducts after that, it prints no_packet_for_us, the time from the
 release to the last whole window, which bounds the first packet from below. `stress` fails a window that does
