@@ -264,13 +264,14 @@ BENCHES = {"reg": regulation, "curve": curve, "step": loadstep.step, "release": 
            "stress": device_stress}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m ocarect.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES, module="ocarect.post"):
+    """Run one bench's measurement on $SIGNOFF_DIR and print its figures; 1 when it fails, 2 on a wrong call."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[0]](folder)
+        figures = benches[argv[0]](folder)
         figures["cpu_s"] = cpu_seconds(folder / "run.log")
     except WaveformError as error:
         print(f"Error: {error}")

@@ -1,14 +1,12 @@
 """Figures of the long whole-circuit records, printed as name = value after each ngspice run."""
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .post import LOGIC, cpu_seconds
+from . import measure, post
+from .post import LOGIC
 from .waveform import WaveformError, average, read_binary_raw, window
 
 LIGHT_COLUMNS = ["v(vout)", "v(rfa)", "v(rfb)", "i(vpina)", "i(vpinb)", "v(vdd)", "i(vdd)", "i(vload)", "i(vpout)",
@@ -90,19 +88,7 @@ BENCHES = {"light_long": light_long}
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m ocarect.records {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](folder)
-        figures["cpu_s"] = cpu_seconds(folder / "run.log")
-    except WaveformError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, BENCHES, "ocarect.records")
 
 
 if __name__ == "__main__":
