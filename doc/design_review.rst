@@ -152,7 +152,8 @@ keeps each finding, the fix that the plan now carries, and the bench or test tha
      - With vmax held within 0.2 V of VOUT by a switch, every half-cycle at 40 uA and 3.4 V would return about
        20 pC from vmax to VOUT (0.54 mA), which the skipping loop cannot remove.
      - serious
-     - vmax is bounded from below only, and no path leads from vmax into VOUT other than a one-way start-up device.
+     - vmax is bounded from below only, and no path leads from vmax into VOUT. The start-up device conducts only from
+       VOUT into vmax.
      - ``stage_off``, as R14.
    * - R19
      - Settling to the last value of the record passes an output that never recovers.

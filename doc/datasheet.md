@@ -82,9 +82,9 @@ The finished control logic adds a start-up hold-off and a light-load flag (see C
 | Temperature | -40 to 125 C |
 
 You must hold rst_n low while VDD or VREF is not yet valid. After rst_n rises, the finished logic keeps both
-PFETs off until the sawtooth's trim has first turned down, which at power-up takes about 100 half-cycles, and
-VOUT charges through the one-way start-up diode from vmax meanwhile. A start-up from VOUT = 0 has not been
-simulated yet (signoff/pending, startup_hold_off).
+PFETs off until the sawtooth's trim has first turned down, which at power-up takes about 100 half-cycles.
+VOUT is not charged meanwhile, because the start-up device conducts only from VOUT into vmax. A start-up from
+VOUT = 0 has not been simulated yet (signoff/pending, startup_hold_off).
 
 ## Results
 
